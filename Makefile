@@ -1,0 +1,47 @@
+# citrine-flash
+SIGNOFF ?= signoff
+CONFIG  := signoff/citrine.toml
+LONG    := benches/long.toml
+MODE    ?= fast
+CORNERS := tt ss_cold ff_hot
+BUILD   := build
+
+.PHONY: all rtl typ corners mc test test-scripts test-rtl signoff clean
+
+all: rtl
+
+# CONTROLLER FOR CO-SIMULATION
+rtl: $(BUILD)/rtl/citrine_ctrl.vvp
+
+$(BUILD)/rtl/citrine_ctrl.vvp: rtl/citrine_ctrl.sv rtl/citrine_ctrl_cosim.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ -s citrine_ctrl_cosim rtl/citrine_ctrl_cosim.sv rtl/citrine_ctrl.sv
+
+# TRANSISTOR RUNS
+typ: rtl
+	$(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner tt
+	$(SIGNOFF) sim $(LONG) tone_$(MODE) --corner tt
+
+corners: rtl
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim $(LONG) tone_$(MODE) --corner $$corner || exit 1; \
+	done
+
+mc:
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
+
+# TESTS
+test-scripts:
+	tclsh tests/all.tcl
+
+test-rtl:
+	sh tests/rtl/run.sh
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+test: test-scripts test-rtl signoff
+
+clean:
+	rm -rf $(BUILD)

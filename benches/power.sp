@@ -1,0 +1,39 @@
+citrine-flash power in fast mode, slow mode and power-down
+.param tclk=2.5n fast=1
+
+* SEQUENCE
+* Fast mode from 20 ns; power-down entered in the middle of an auto-zero slot at 187.5 ns;
+* slow clock and FAST low while down; slow mode from 305 ns; power-down entered in the middle
+* of an amplification slot at 720 ns. The receiver stops CLK on the first edge after PD.
+VIN vin_src 0 0.9
+VPD pd_src 0 PWL(0 {vdd} 20n {vdd} 20.05n 0 187.5n 0 187.55n {vdd}
++ 305n {vdd} 305.05n 0 720n 0 720.05n {vdd})
+VCLKEN clken_src 0 PWL(0 {vdd} 189n {vdd} 189.05n 0 300n 0 300.05n {vdd} 726n {vdd} 726.05n 0)
+VFAST fast_src 0 PWL(0 {vdd} 290n {vdd} 290.05n 0)
+VSLOW slow_src 0 PWL(0 0 290n 0 290.05n {vdd})
+
+.include benches/converter.spice
+
+.tran 100p 830n
+
+.control
+set num_threads=1
+save v(vdd) v(refp_src) v(refn_src) i(vdd) i(vrefp) i(vrefn)
+run
+
+* POWER FROM EVERY SUPPLY AND REFERENCE
+let p = -(v(vdd)*i(vdd) + v(refp_src)*i(vrefp) + v(refn_src)*i(vrefn))
+let i_down = -(i(vdd) + i(vrefp))
+meas tran p_fast avg p from=86.25n to=166.25n
+meas tran p_slow avg p from=495n to=655n
+meas tran i_down_az avg i_down from=260n to=280n
+meas tran i_down_amp avg i_down from=800n to=820n
+
+let analog_fast_mw = p_fast*1e3
+let analog_slow_mw = p_slow*1e3
+let analog_down_az_ua = i_down_az*1e6
+let analog_down_amp_ua = i_down_amp*1e6
+print analog_fast_mw analog_slow_mw analog_down_az_ua analog_down_amp_ua
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,32 @@
+* SLOW RAMP
+* 0.475 V to 1.325 V at 0.05 LSB a conversion, once the converter has woken
+.param tconv={4*tclk}
+.param nconv=340
+.param tstart={12*tconv}
+.param tstop={tstart + (nconv + 5)*tconv}
+VIN vin_src 0 PWL(0 0.475 {tstart} 0.475 {tstart + nconv*tconv} 1.325)
+VPD pd_src 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)
+VFAST fast_src 0 {fast*vdd}
+VSLOW slow_src 0 {(1-fast)*vdd}
+VCLKEN clken_src 0 {vdd}
+
+.include benches/converter.spice
+
+.tran {tclk/25} {tstop}
+
+.control
+set num_threads=1
+save v(xcore.trkn) v(vin) v(valid) v(code0) v(code1) v(code2) v(code3)
+run
+let trk = v(xcore.trkn)
+let vin = v(vin)
+let valid = v(valid)
+let code0 = v(code0)
+let code1 = v(code1)
+let code2 = v(code2)
+let code3 = v(code3)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat trk vin valid code0 code1 code2 code3
+rusage totaltime
+.endc

@@ -1,0 +1,4 @@
+citrine-flash near-Nyquist tone, fast mode (100 MS/s)
+.param tclk=2.5n fast=1
+.include benches/tone.spice
+.end

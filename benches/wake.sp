@@ -1,0 +1,44 @@
+citrine-flash wake from power-down, fast mode, three DC inputs
+.param tclk=2.5n fast=1
+.param tconv={4*tclk}
+.param twin={18*tconv}
+.param trun={12*tconv}
+.param tstop={3*twin}
+
+* INPUT AND POWER-DOWN
+* Each window: the input settles in power-down, the receiver starts CLK, releases PD after two
+* clocks, and stops CLK one clock after it raises PD again.
+VIN vin_src 0 PWL(0 0.525 {twin-2*tconv} 0.525 {twin-2*tconv+1n} 0.925
++ {2*twin-2*tconv} 0.925 {2*twin-2*tconv+1n} 1.275)
+VPD pd_src 0 PWL(0 {vdd}
++ {3*tconv} {vdd} {3*tconv+50p} 0 {3*tconv+trun} 0 {3*tconv+trun+50p} {vdd}
++ {twin+3*tconv} {vdd} {twin+3*tconv+50p} 0 {twin+3*tconv+trun} 0 {twin+3*tconv+trun+50p} {vdd}
++ {2*twin+3*tconv} {vdd} {2*twin+3*tconv+50p} 0)
+VCLKEN clken_src 0 PWL(0 0
++ {3*tconv-2*tclk} 0 {3*tconv-2*tclk+50p} {vdd} {3*tconv+trun+tclk} {vdd} {3*tconv+trun+tclk+50p} 0
++ {twin+3*tconv-2*tclk} 0 {twin+3*tconv-2*tclk+50p} {vdd} {twin+3*tconv+trun+tclk} {vdd} {twin+3*tconv+trun+tclk+50p} 0
++ {2*twin+3*tconv-2*tclk} 0 {2*twin+3*tconv-2*tclk+50p} {vdd})
+VFAST fast_src 0 {fast*vdd}
+VSLOW slow_src 0 {(1-fast)*vdd}
+
+.include benches/converter.spice
+
+.tran {tclk/25} {tstop}
+
+.control
+set num_threads=1
+save v(pd) v(clk) v(valid) v(code0) v(code1) v(code2) v(code3)
+run
+let pd = v(pd)
+let clk = v(clk)
+let valid = v(valid)
+let code0 = v(code0)
+let code1 = v(code1)
+let code2 = v(code2)
+let code3 = v(code3)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat pd clk valid code0 code1 code2 code3
+rusage totaltime
+.endc
+.end

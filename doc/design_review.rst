@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by hand calculation only. The table keeps each
+failing case that held for the plan, the fix that went into the design, and the run that covers it
+with its result. Runs are written as ``sim BENCH CORNER`` for
+``signoff sim signoff/citrine.toml BENCH --corner CORNER``; every figure is from the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - R1
+     - Fast mode, input at tap 4 or 12: the fifteen input plates pull their taps toward VIN when
+       CMP closes, and the chain, still integrating, weights the early dip.
+     - high
+     - 2 kOhm string; reference gates sized with the sampling gates (under 2 kOhm at ss_cold).
+     - ``sim kickback tt``: transition 4 moves by -17.5 mV and transition 12 by +17.5 mV when the
+       other CMP gates close, against 3 mV budgeted. Still open; ss_cold and ff_hot not run.
+   * - R2
+     - ss_cold, input near mid-scale: the plain transmission gate is nearly off, so a tone is
+       sampled early at mid-scale.
+     - high
+     - Sampling gates 4/0.15 um nfet_01v8_lvt and 8/0.35 um pfet_01v8_lvt; no bootstrap needed.
+     - ``sim sampler_ron ss_cold``: 1.94 kOhm worst (at 0.95 V), under 3 kOhm. The tone at
+       ss_cold against the model waits for the model.
+   * - R3
+     - ss_cold: the nfet_01v8 feedback switch has about 0.06 V of overdrive at the inverter's
+       trip point, and the auto-zero loop loses margin.
+     - high
+     - Inverter nMOS as nfet_01v8_lvt at L = 0.35 um with m = 1.8, which puts V1 at 0.61 V at
+       ss_cold.
+     - ``sim az_loop`` at tt, ss_cold and ff_hot: smallest margin 70.3, 76.6 and 68.5 deg;
+       smallest switch overdrive 0.31, 0.19 and 0.44 V.
+   * - R4
+     - PD rises and the receiver stops CLK: a synchronised power-down never arrives.
+     - high
+     - PD reaches every controller flop through its asynchronous pin; only the release is
+       synchronised.
+     - ``sh tests/rtl/run.sh``: "PD with CLK stopped reaches power-down in every slot" passes.
+       ``sim power tt`` enters power-down with CLK stopped on the first edge after PD.
+   * - R5
+     - PD entered while stage 3 is auto-zeroed leaves the latch input at its trip point.
+     - high
+     - Latch input inverters have PDN header and footer; each stage output is clamped to VSS and
+       every feedback switch is closed in power-down, so every stage input sits at VSS.
+     - ``sim power tt``: POWER_DOWN_AZ uA after entry during auto-zero, POWER_DOWN_AMP uA after
+       entry during amplification (analog part).
+   * - R6
+     - Half a CLK period from LAT to capture at ss_cold: a late bit read both ways gives 0000 or
+       1111.
+     - high
+     - D is taken a full CLK period after LAT rises and passes a second flop before the encoder.
+     - ``sh tests/rtl/run.sh``: a bit held unknown, and a bit changing just after the capture
+       edge, move CODE by one code at most. The ramp at ss_cold is not run yet.
+   * - R7
+     - Half-period controller paths miss setup at the slow corner.
+     - high
+     - Every phase changes on the rising edge of CLK; coincident edges are ordered by local gates
+       in the slices and the trk_driver.
+     - ``sim ctrl`` at every corner: no phase in the wrong slot or order (rows ctrl_phases and
+       ctrl_codes). Flow slack waits for the flow.
+   * - R8
+     - ff_hot, transitions 1 and 15: the sampling gate's channel charge at the slice's own level
+       moves each transition by its own amount.
+     - medium
+     - Matched TRKN and TRKP edges from one driver; dummy gates of 2.4/4.4 um on the plate.
+     - ``sim sampler_step``: plate step spread 2.10 mV (tt), 2.49 mV (ss_cold), 2.37 mV (ff_hot).
+       In the slice the trip moves +0.2, -1.3 and -3.4 mV at 0.55, 0.9 and 1.25 V in fast mode
+       (tt), a 3.6 mV spread against 3 mV budgeted. Still open.
+   * - R9
+     - P1 released with the input plate floating leaves its residue on every transition.
+     - medium
+     - P1 dummy of 2.2 um, sized on the amplifier with the sampler replaced by ideal switches.
+     - Residue at tt: +2.95 mV without the dummy, -0.37 mV with it (fast), -0.06 mV (slow).
+       ff_hot and ss_cold not run yet.
+   * - R10
+     - CI over its 30 minute aim.
+     - medium
+     - Every bench's CPU time measured; whole-converter runs are cut from CI (see below).
+     - The plan's 15 CPU minutes for a fast ramp is about seven times short: RAMP_CPU CPU
+       minutes at tt. CI wall time of a clean-clone run: CI_WALL.
+   * - R11
+     - The kit's cap_mim_m3_1 has no bottom-plate capacitance; the chain gain is about 100, not
+       500.
+     - low
+     - Bottom-plate capacitors (15% of each MIM) and wire loads in slice.spice and adc_core.spice,
+       none in the leaves.
+     - In the netlists; covered by the runs above.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - S1
+     - VALID keeps its last value through power-down and wake, so the previous burst's code can
+       be taken as valid; VALID was not defined as a level or a strobe.
+     - high
+     - VALID is a strobe of exactly one CLK period (slot s1) per new code. PD clears it
+       asynchronously, and each code carries a flag that its conversion ran whole after wake.
+     - ``sh tests/rtl/run.sh``: "first strobe after a whole post-wake conversion, one period
+       each" passes. ``sim wake tt`` counts only strobes and expects the input's own code.
+   * - S2
+     - The power rows leave out the controller, which ngspice does not simulate.
+     - high
+     - The routed controller's reported power is to be added to fast_mw and slow_mw and its
+       leakage to down_ua, failing when the report is missing.
+     - Not built yet: the power bench prints the analog part under other names, and the three
+       power rows stay on the pending list until the flow exists.
+   * - S3
+     - FAST changed while running moves leg B in the middle of a conversion.
+     - medium
+     - FAST may change only while PD is high; the controller latches it into LEGB at wake.
+     - ``sh tests/rtl/run.sh``: "LEGB constant from wake to power-down while FAST toggles"
+       passes.
+
+Simulation accuracy
+-------------------
+
+The whole-converter benches run with ngspice's default tolerances and KLU. On one slice, the
+trip point at 1.25 V moved by up to 2 mV with the time step against a converged run
+(chgtol = 1e-16, reltol = 1e-4), and device bypass added up to 2.7 mV, so bypass is off. The slice
+benches (slice, offset) use the converged settings; the whole converter cannot afford them
+(about four times the CPU time).

@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each entry is a failure met while building the design, with its cause and the fix. Open ones say so.
+
+Circuits
+--------
+
+Latch trip point 50 mV above the amplifier's
+   The latch's input inverter used a 0.84 um lvt nMOS, whose threshold is higher than that of the
+   amplifier's wide devices. The inverter now copies the amplifier's device ratio (1.26/0.63 um),
+   and trips at 0.652, 0.618 and 0.688 V at tt, ss_cold and ff_hot, within 12 mV of V1.
+
+Slice offset of +3.4 mV from early P1 release
+   P1 opened about 30 ps after TRKP rose, while TRKN was still falling, so part of the sampling
+   gate's charge was taken as signal. The slice's P1 gate now waits for TRKN low as well as TRKP
+   high, and a two-inverter buffer gives it a sharp edge.
+
+P1 dummy sized on the whole slice
+   Tuned on the slice, the dummy soaked up the sampler's charge too, and at ss_cold a larger dummy
+   raised the offset. It is now sized on the amplifier alone with ideal switches in place of the
+   sampler: 2.2 um, leaving -0.37 mV (fast) and -0.06 mV (slow) at tt.
+
+Sampling-gate dummies at exactly half size
+   Half-size dummies left a level-dependent plate step of 5.2 mV (tt), 8.5 mV (ff_hot) and 5.1 mV
+   (ss_cold), because more than half of each switch's channel charge goes to the plate. Dummies of
+   2.4/4.4 um and a 10/20 um last driver stage bring it to 2.1 to 2.5 mV (``sim sampler_step``).
+
+Sampler charge still level-dependent in the slice (open)
+   With fifteen samplers on TRKN and TRKP the slice's trip point moves +0.2, -1.3 and -3.4 mV at
+   0.55, 0.9 and 1.25 V in fast mode at tt, against 3 mV budgeted for this term, so the slice bench
+   makes one wrong decision at 2.5 mV from the tap at 1.25 V. The charge depends on the TRKN and
+   TRKP edge rates; a bootstrapped TRKN, which makes it nearly level-independent, is the next fix.
+
+Ladder kickback (open)
+   With the other fourteen CMP gates closing, transitions 4 and 12 move by -17.5 and +17.5 mV at tt
+   (``sim kickback tt``), against 3 mV budgeted. The plates pull their taps when CMP closes and
+   stage 3 swings the wrong way by up to 0.7 V before the tap recovers. Slower CMP edges, tap
+   decoupling or a shorter swing before the chain are the fixes to try at the corners.
+
+Power-down supply current included the receiver's clock cells
+   The first power run showed 8.2 uA in power-down after entry in fast mode and 2.4 uA in slow
+   mode. The difference was the bench's own clock mux, which kept toggling at the clock rate on
+   the converter's supply. The receiver's clock cells now have their own supply.
+
+Simulation
+----------
+
+Device bypass and the default charge tolerance
+   With ``bypass=1`` the trip point of one slice at 1.25 V came out 5.6 mV against 2.96 mV from a
+   converged run, and at a 2 ps step it came out -2.5 mV. Bypass is off for every bench. The
+   slice benches also set ``chgtol=1e-16 reltol=1e-4``; the whole converter keeps the defaults,
+   which leave about 2 mV of error on one slice, because the tight settings cost four times the
+   CPU time there.
+
+Whole-converter runs about seven times slower than planned
+   A fast-mode conversion costs about 300 time points of about 50 ms each with 1,950 transistors,
+   so a ramp of 340 conversions takes RAMP_CPU CPU minutes at tt, not the 15 planned. A 20 ps
+   print step at first also capped the time step and stopped a 690 ns wake run at its 10-minute
+   limit; the step is now a 25th of a CLK period. Pulse clock sources cost a quarter more time
+   points through their breakpoints, so the bench clocks are sines squared by kit cells. The
+   ramps and tones cannot run at every corner in CI and are run by ``make typ`` and
+   ``make corners``.
+
+False operating point in the loop-gain bench
+   With LAT high, the latch's metastable state and ngspice's HSPICE compatibility mode gave a
+   false operating point (0.73 V of switch overdrive, 18 to 23 dB of loop gain). The bench now
+   holds the latch in reset.
+
+Kickback bench read past its end
+   The last reading of the kickback bench fell 2 ns past the end of the transient, and the failed
+   measure voided the run. The transient now runs one conversion longer.
+
+Controller
+----------
+
+Bubble correction one code off next to the transition
+   A 3-input majority restores the code exactly only when at least two correct bits separate the
+   bubble from the transition; with one bit between, it leaves a one-code error. This is a
+   property of the correction, and the test expects it.
+
+Controller deck at a 10 ps step
+   At a 10 ps step the controller deck printed "incomplete or empty netlist" and 174 false phase
+   errors. The cause was not found; the deck runs at a 50 ps step, where the check is right.

@@ -1,0 +1,144 @@
+// Conversion controller of the citrine-flash ADC.
+
+module citrine_ctrl (
+  input  logic        CLK,
+  input  logic        RST_N,
+  input  logic        PD,
+  input  logic        FAST,
+  input  logic [15:1] D,
+  output logic        TRK,
+  output logic        CMP,
+  output logic        P1,
+  output logic        P2,
+  output logic        P3,
+  output logic        LAT,
+  output logic        LEGB,
+  output logic        PDN,
+  output logic [3:0]  CODE,
+  output logic        VALID
+);
+
+  // POWER-DOWN AND RELEASE
+
+  // PD and RST_N reach every flop through its asynchronous pin, so the
+  // power-down state needs no CLK edge. Only the release is synchronised.
+  logic clear_n;
+  assign clear_n = RST_N & ~PD;
+
+  logic [1:0] release_sync;  // 1 = hold in power-down
+  logic       asleep;
+
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) release_sync <= 2'b11;
+    else          release_sync <= {release_sync[0], 1'b0};
+
+  assign asleep = release_sync[1];
+
+  // SLOT COUNTER
+
+  logic [1:0] slot;  // slot in progress, s3 while down
+  logic [1:0] upcoming;
+  logic       starts_s0, starts_s1;
+
+  assign upcoming  = slot + 2'd1;
+  assign starts_s0 = !asleep && upcoming == 2'd0;
+  assign starts_s1 = !asleep && upcoming == 2'd1;
+
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n)    slot <= 2'd3;
+    else if (asleep) slot <= 2'd3;
+    else             slot <= upcoming;
+
+  // PHASES
+
+  // LAT stays low in the first s0 after wake because the latch has
+  // nothing to regenerate until the first conversion reaches s3.
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) begin
+      TRK  <= 1'b0;
+      CMP  <= 1'b0;
+      LAT  <= 1'b0;
+      PDN  <= 1'b0;
+      LEGB <= 1'b0;
+    end else if (asleep) begin
+      TRK  <= 1'b0;
+      CMP  <= 1'b0;
+      LAT  <= 1'b0;
+      PDN  <= 1'b0;
+      LEGB <= 1'b0;
+    end else begin
+      TRK <= upcoming == 2'd0;
+      CMP <= upcoming[1];
+      LAT <= upcoming == 2'd3 || (upcoming == 2'd0 && LAT);
+      PDN <= 1'b1;
+      if (!PDN) LEGB <= FAST;
+    end
+
+  // Feedback switches are closed in power-down
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) begin
+      P1 <= 1'b1;
+      P2 <= 1'b1;
+      P3 <= 1'b1;
+    end else if (asleep) begin
+      P1 <= 1'b1;
+      P2 <= 1'b1;
+      P3 <= 1'b1;
+    end else begin
+      P1 <= upcoming == 2'd0;
+      P2 <= !upcoming[1];
+      P3 <= !upcoming[1];
+    end
+
+  // CAPTURE PIPELINE
+
+  // Each stage carries a flag that its code comes from a conversion that
+  // ran whole after wake. LAT is high at an s0 edge only in that case.
+  logic [15:1] captured, held;
+  logic [3:0]  binary;
+  logic        captured_ok, held_ok, binary_ok;
+  logic [3:0]  ones;
+
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) begin
+      captured    <= '0;
+      held        <= '0;
+      binary      <= '0;
+      captured_ok <= 1'b0;
+      held_ok     <= 1'b0;
+      binary_ok   <= 1'b0;
+    end else if (starts_s0) begin
+      captured    <= D;
+      held        <= captured;
+      binary      <= ones;
+      captured_ok <= LAT;
+      held_ok     <= captured_ok;
+      binary_ok   <= held_ok;
+    end
+
+  // BUBBLE CORRECTION AND ENCODER
+
+  logic [16:0] level;  // thermometer with t[0] = 1 and t[16] = 0
+  logic [15:1] corrected;
+
+  always_comb begin
+    level = {1'b0, held, 1'b1};
+    ones  = 4'd0;
+    for (int k = 1; k <= 15; k++) begin
+      corrected[k] = (level[k-1] & level[k]) | (level[k] & level[k+1]) | (level[k-1] & level[k+1]);
+      ones         = ones + {3'd0, corrected[k]};
+    end
+  end
+
+  // CODE AND STROBE
+
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) begin
+      CODE  <= 4'd0;
+      VALID <= 1'b0;
+    end else begin
+      VALID <= starts_s1 && binary_ok;
+      if (starts_s1 && binary_ok) CODE <= binary;
+    end
+
+endmodule

@@ -1,0 +1,77 @@
+source [file join [file dirname [file normalize [info script]]] codes.tcl]
+
+# OPTIONS
+set options [codes::parse_options $argv {vdd "" latency 3 vlow 0.5 lsb 0.05 bits 4}]
+set vdd [codes::vdd_option $options]
+set latency [codes::number_option $options latency]
+set vlow [codes::number_option $options vlow]
+set lsb [codes::number_option $options lsb]
+set bits [codes::number_option $options bits]
+if {$lsb <= 0 || $bits < 1 || $bits != int($bits)} {
+    codes::fail "-lsb must be positive and -bits a whole number"
+}
+set bits [expr {int($bits)}]
+set top [expr {(1 << $bits) - 1}]
+set path [codes::data_path $options ramp.dat]
+
+# CONVERSIONS
+set columns [codes::read_columns $path [list time trk vin valid {*}[codes::code_columns $bits]]]
+set conversions [codes::conversions $columns $vdd $latency $bits]
+set codes [lmap conversion $conversions {lindex $conversion 1}]
+
+# MISSING CODES AND GROSS ERRORS
+set missing 0
+for {set code 0} {$code <= $top} {incr code} {
+    if {[lsearch -exact -integer $codes $code] < 0} {
+        incr missing
+    }
+}
+set gross 0
+foreach conversion $conversions {
+    lassign $conversion vin code
+    if {abs($code - [codes::ideal_code $vin $vlow $lsb $bits]) > 1} {
+        incr gross
+    }
+}
+
+# TRANSITIONS
+# Code density: with the samples sorted by input, transition k lies between the last sample
+# below position count(code < k) and the first at or above it.
+set sorted [lsort -real -index 0 $conversions]
+set count [llength $sorted]
+set transitions {}
+set unresolved {}
+for {set k 1} {$k <= $top} {incr k} {
+    set position 0
+    foreach code $codes {
+        if {$code < $k} {
+            incr position
+        }
+    }
+    if {$position == 0 || $position == $count} {
+        lappend unresolved $k
+        continue
+    }
+    set below [lindex $sorted [expr {$position - 1}] 0]
+    set above [lindex $sorted $position 0]
+    dict set transitions $k [expr {($below + $above) / 2.0}]
+}
+
+# REPORT
+codes::print_codes codes $codes
+codes::report conversions $count
+codes::report missing_codes $missing
+codes::report gross_errors $gross
+set worst 0.0
+dict for {k level} $transitions {
+    codes::report transition_${k}_v $level
+    set error [expr {abs($level - ($vlow + $k * $lsb)) / $lsb}]
+    if {$error > $worst} {
+        set worst $error
+    }
+}
+if {[llength $unresolved] > 0} {
+    codes::fail "too few conversions to place transition(s) [join $unresolved {, }]:\
+            the input never reaches both sides"
+}
+codes::report worst_error_lsb $worst
