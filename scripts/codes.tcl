@@ -55,6 +55,24 @@ proc codes::number_option {options name} {
     return $value
 }
 
+# Options shared by the converter measurements; returns vdd, latency, vlow, lsb, bits, top and path.
+proc codes::converter_options {arguments default_name} {
+    set options [parse_options $arguments {vdd "" latency 3 vlow 0.5 lsb 0.05 bits 4}]
+    set settings [dict create vdd [vdd_option $options]]
+    foreach name {latency vlow lsb bits} {
+        dict set settings $name [number_option $options $name]
+    }
+    set lsb [dict get $settings lsb]
+    set bits [dict get $settings bits]
+    if {$lsb <= 0 || $bits < 1 || $bits != int($bits)} {
+        fail "-lsb must be positive and -bits a whole number"
+    }
+    dict set settings bits [expr {int($bits)}]
+    dict set settings top [expr {(1 << int($bits)) - 1}]
+    dict set settings path [data_path $options $default_name]
+    return $settings
+}
+
 proc codes::vdd_option {options} {
     if {[dict get $options vdd] eq ""} {
         if {![info exists ::env(SIGNOFF_VDD)] || $::env(SIGNOFF_VDD) eq ""} {

@@ -1,17 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] codes.tcl]
 
 # OPTIONS
-set options [codes::parse_options $argv {vdd "" latency 3 vlow 0.5 lsb 0.05 bits 4}]
-set vdd [codes::vdd_option $options]
-set latency [codes::number_option $options latency]
-set vlow [codes::number_option $options vlow]
-set lsb [codes::number_option $options lsb]
-set bits [codes::number_option $options bits]
-if {$lsb <= 0 || $bits < 1 || $bits != int($bits)} {
-    codes::fail "-lsb must be positive and -bits a whole number"
-}
-set bits [expr {int($bits)}]
-set path [codes::data_path $options tone.dat]
+set settings [codes::converter_options $argv tone.dat]
+dict with settings {}
 
 # CONVERSIONS
 set columns [codes::read_columns $path [list time trk vin valid {*}[codes::code_columns $bits]]]
