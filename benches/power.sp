@@ -4,11 +4,12 @@ citrine-flash power in fast mode, slow mode and power-down
 * SEQUENCE
 * Fast mode from 20 ns; power-down entered in the middle of an auto-zero slot at 187.5 ns;
 * slow clock and FAST low while down; slow mode from 305 ns; power-down entered in the middle
-* of an amplification slot at 720 ns. The receiver stops CLK on the first edge after PD.
+* of an amplification slot at 720 ns. The receiver stops CLK on the first edge after PD. PD and
+* the clock enable have 500 ps edges, as in the wake bench.
 VIN vin_src 0 0.9
-VPD pd_src 0 PWL(0 {vdd} 20n {vdd} 20.05n 0 187.5n 0 187.55n {vdd}
-+ 305n {vdd} 305.05n 0 720n 0 720.05n {vdd})
-VCLKEN clken_src 0 PWL(0 {vdd} 189n {vdd} 189.05n 0 300n 0 300.05n {vdd} 726n {vdd} 726.05n 0)
+VPD pd_src 0 PWL(0 {vdd} 20n {vdd} 20.5n 0 187.5n 0 188n {vdd}
++ 305n {vdd} 305.5n 0 720n 0 720.5n {vdd})
+VCLKEN clken_src 0 PWL(0 {vdd} 189n {vdd} 189.5n 0 300n 0 300.5n {vdd} 726n {vdd} 726.5n 0)
 VFAST fast_src 0 PWL(0 {vdd} 290n {vdd} 290.05n 0)
 VSLOW slow_src 0 PWL(0 0 290n 0 290.05n {vdd})
 

@@ -7,17 +7,19 @@ citrine-flash wake from power-down, fast mode, three DC inputs
 
 * INPUT AND POWER-DOWN
 * Each window: the input settles in power-down, the receiver starts CLK, releases PD after two
-* clocks, and stops CLK one clock after it raises PD again.
+* clocks, and stops CLK one clock after it raises PD again. PD and the clock enable have 500 ps
+* edges: with 50 ps edges ngspice sometimes rejected the step that had already passed PD's rise
+* to Icarus, which then stopped the run with a time reversal.
 VIN vin_src 0 PWL(0 0.525 {twin-2*tconv} 0.525 {twin-2*tconv+1n} 0.925
 + {2*twin-2*tconv} 0.925 {2*twin-2*tconv+1n} 1.275)
 VPD pd_src 0 PWL(0 {vdd}
-+ {3*tconv} {vdd} {3*tconv+50p} 0 {3*tconv+trun} 0 {3*tconv+trun+50p} {vdd}
-+ {twin+3*tconv} {vdd} {twin+3*tconv+50p} 0 {twin+3*tconv+trun} 0 {twin+3*tconv+trun+50p} {vdd}
-+ {2*twin+3*tconv} {vdd} {2*twin+3*tconv+50p} 0)
++ {3*tconv} {vdd} {3*tconv+500p} 0 {3*tconv+trun} 0 {3*tconv+trun+500p} {vdd}
++ {twin+3*tconv} {vdd} {twin+3*tconv+500p} 0 {twin+3*tconv+trun} 0 {twin+3*tconv+trun+500p} {vdd}
++ {2*twin+3*tconv} {vdd} {2*twin+3*tconv+500p} 0)
 VCLKEN clken_src 0 PWL(0 0
-+ {3*tconv-2*tclk} 0 {3*tconv-2*tclk+50p} {vdd} {3*tconv+trun+tclk} {vdd} {3*tconv+trun+tclk+50p} 0
-+ {twin+3*tconv-2*tclk} 0 {twin+3*tconv-2*tclk+50p} {vdd} {twin+3*tconv+trun+tclk} {vdd} {twin+3*tconv+trun+tclk+50p} 0
-+ {2*twin+3*tconv-2*tclk} 0 {2*twin+3*tconv-2*tclk+50p} {vdd})
++ {3*tconv-2*tclk} 0 {3*tconv-2*tclk+500p} {vdd} {3*tconv+trun+tclk} {vdd} {3*tconv+trun+tclk+500p} 0
++ {twin+3*tconv-2*tclk} 0 {twin+3*tconv-2*tclk+500p} {vdd} {twin+3*tconv+trun+tclk} {vdd} {twin+3*tconv+trun+tclk+500p} 0
++ {2*twin+3*tconv-2*tclk} 0 {2*twin+3*tconv-2*tclk+500p} {vdd})
 VFAST fast_src 0 {fast*vdd}
 VSLOW slow_src 0 {(1-fast)*vdd}
 

@@ -52,7 +52,7 @@ First review
      - high
      - Latch input inverters have PDN header and footer; each stage output is clamped to VSS and
        every feedback switch is closed in power-down, so every stage input sits at VSS.
-     - ``sim power tt``: POWER_DOWN_AZ uA after entry during auto-zero, POWER_DOWN_AMP uA after
+     - ``sim power tt``: 0.47 uA after entry during auto-zero, 0.36 uA after
        entry during amplification (analog part).
    * - R6
      - Half a CLK period from LAT to capture at ss_cold: a late bit read both ways gives 0000 or

@@ -41,7 +41,8 @@ Ladder kickback (open)
 Power-down supply current included the receiver's clock cells
    The first power run showed 8.2 uA in power-down after entry in fast mode and 2.4 uA in slow
    mode. The difference was the bench's own clock mux, which kept toggling at the clock rate on
-   the converter's supply. The receiver's clock cells now have their own supply.
+   the converter's supply. The receiver's clock cells now have their own supply, and the converter
+   draws 0.47 uA and 0.36 uA (``sim power tt``).
 
 Simulation
 ----------
@@ -61,6 +62,13 @@ Whole-converter runs about seven times slower than planned
    points through their breakpoints, so the bench clocks are sines squared by kit cells. The
    ramps and tones cannot run at every corner in CI and are run by ``make typ`` and
    ``make corners``.
+
+Co-simulation stopped by a time reversal
+   In CI the wake bench stopped at ss_cold and ff_hot with "time reversal in Icarus Shim VPI" at
+   each rise of PD. ngspice had passed the PD event to Icarus within a time step that it then
+   rejected, and Icarus cannot step back. A longer input bridge delay (50 ps) made it worse; PD and
+   the clock enable now have 500 ps edges in the wake and power benches, and the wake bench runs
+   through at ss_cold.
 
 False operating point in the loop-gain bench
    With LAT high, the latch's metastable state and ngspice's HSPICE compatibility mode gave a

@@ -32,9 +32,9 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | slow ramp rows | 0.4 LSB | not run | the slow ramp has not been run |
 | offset_sigma, 30 samples | 5 mV | 0.89 mV (mean -1.46 mV) | `make mc` (`sim offset tt --samples 30`) |
 | wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 4 at tt, WAKE_SS at ss_cold, WAKE_FF at ff_hot | `sim wake tt`, `sim wake ss_cold`, `sim wake ff_hot` |
-| power_fast (analog part only) | 20 mW | POWER_FAST mW | `sim power tt` |
-| power_slow (analog part only) | 7 mW | POWER_SLOW mW | `sim power tt` |
-| power_down (analog part only) | 2 uA | POWER_DOWN uA | `sim power tt` |
+| power_fast (analog part only) | 20 mW | 10.25 mW | `sim power tt` |
+| power_slow (analog part only) | 7 mW | 3.61 mW | `sim power tt` |
+| power_down (analog part only) | 2 uA | 0.47 uA (entered during auto-zero), 0.36 uA (during amplification) | `sim power tt` |
 | az_stability: smallest phase margin | 60 deg | 70.3 (tt), 76.6 (ss_cold), 68.5 (ff_hot) | `sim az_loop C` |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | |
 
