@@ -105,6 +105,6 @@ foreach loop s1_fast s2_fast s3_fast s1_slow s2_slow s3_slow
   let crossing = fc/1e9
   echo crossing_ghz_$loop = $&crossing
 end
-rusage totaltime
+rusage time
 .endc
 .end

@@ -219,6 +219,6 @@ let transition_12_v = $t12_closing
 let shift_t4_mv = ($t4_closing - $t4_open)*1e3
 let shift_t12_mv = ($t12_closing - $t12_open)*1e3
 print transition_4_v transition_12_v shift_t4_mv shift_t12_mv
-rusage totaltime
+rusage time
 .endc
 .end

@@ -106,6 +106,6 @@ end
 
 let offset_mv = (($lo + $hi)/2 - $vref)*1e3
 print offset_mv
-rusage totaltime
+rusage time
 .endc
 .end

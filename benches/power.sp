@@ -35,6 +35,6 @@ let analog_slow_mw = p_slow*1e3
 let analog_down_az_ua = i_down_az*1e6
 let analog_down_amp_ua = i_down_amp*1e6
 print analog_fast_mw analog_slow_mw analog_down_az_ua analog_down_amp_ua
-rusage totaltime
+rusage time
 .endc
 .end

@@ -135,6 +135,6 @@ let x3_swing_min_mv = min($swing_fast, $swing_slow)
 let iaz_fast_ua = $iaz_fast
 let iaz_slow_ua = $iaz_slow
 print wrong_decisions x3_swing_min_mv iaz_fast_ua iaz_slow_ua
-rusage totaltime
+rusage time
 .endc
 .end

@@ -29,5 +29,5 @@ let code3 = v(code3)
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat trk vin valid code0 code1 code2 code3
-rusage totaltime
+rusage time
 .endc

@@ -41,6 +41,6 @@ let code3 = v(code3)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat pd clk valid code0 code1 code2 code3
-rusage totaltime
+rusage time
 .endc
 .end

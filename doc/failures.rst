@@ -70,6 +70,10 @@ Co-simulation stopped by a time reversal
    the clock enable now have 500 ps edges in the wake and power benches, and the wake bench runs
    through at ss_cold.
 
+No CPU time in the run logs
+   ``rusage totaltime`` prints nothing in batch mode, so the first runs left no CPU record. The
+   decks now end with ``rusage time``, which writes the analysis time into each run.log.
+
 False operating point in the loop-gain bench
    With LAT high, the latch's metastable state and ngspice's HSPICE compatibility mode gave a
    false operating point (0.73 V of switch overdrive, 18 to 23 dB of loop gain). The bench now
