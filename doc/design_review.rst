@@ -24,7 +24,9 @@ First review
      - high
      - 2 kOhm string; reference gates sized with the sampling gates (under 2 kOhm at ss_cold).
      - ``sim kickback tt``: transition 4 moves by -17.5 mV and transition 12 by +17.5 mV when the
-       other CMP gates close, against 3 mV budgeted. Still open; ss_cold and ff_hot not run.
+       other CMP gates close, against 3 mV budgeted. The fast ramp at tt shows the same pattern at
+       full size: transitions move by up to -56 mV below mid-scale and +56 mV above, 14 gross
+       errors, worst 1.13 LSB. Open, and the main failure of this cut.
    * - R2
      - ss_cold, input near mid-scale: the plain transmission gate is nearly off, so a tone is
        sampled early at mid-scale.
@@ -86,8 +88,9 @@ First review
      - CI over its 30 minute aim.
      - medium
      - Every bench's CPU time measured; whole-converter runs are cut from CI (see below).
-     - The plan's 15 CPU minutes for a fast ramp is about seven times short: RAMP_CPU CPU
-       minutes at tt. CI wall time of a clean-clone run: CI_WALL.
+     - The plan's 15 CPU minutes for a fast ramp is about seven times short: 100 CPU minutes at
+       tt; the tone takes 25, wake about 20, power 17, kickback 14, offset about 1 a sample.
+       CI wall time of a clean-clone run on 8 cores: 22 minutes, 86 CPU minutes.
    * - R11
      - The kit's cap_mim_m3_1 has no bottom-plate capacitance; the chain gain is about 100, not
        500.

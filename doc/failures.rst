@@ -33,8 +33,10 @@ Sampler charge still level-dependent in the slice (open)
    TRKP edge rates; a bootstrapped TRKN, which makes it nearly level-independent, is the next fix.
 
 Ladder kickback (open)
-   With the other fourteen CMP gates closing, transitions 4 and 12 move by -17.5 and +17.5 mV at tt
-   (``sim kickback tt``), against 3 mV budgeted. The plates pull their taps when CMP closes and
+   The fast ramp at tt misses function_typ with 14 gross errors and a worst transition error of
+   1.13 LSB: transitions below mid-scale move down by up to 56 mV and those above move up by as
+   much. With the other fourteen CMP gates closing, transitions 4 and 12 move by -17.5 and +17.5 mV
+   at tt (``sim kickback tt``), against 3 mV budgeted. The plates pull their taps when CMP closes and
    stage 3 swings the wrong way by up to 0.7 V before the tap recovers. Slower CMP edges, tap
    decoupling or a shorter swing before the chain are the fixes to try at the corners.
 
@@ -56,7 +58,7 @@ Device bypass and the default charge tolerance
 
 Whole-converter runs about seven times slower than planned
    A fast-mode conversion costs about 300 time points of about 50 ms each with 1,950 transistors,
-   so a ramp of 340 conversions takes RAMP_CPU CPU minutes at tt, not the 15 planned. A 20 ps
+   so a ramp of 340 conversions takes 100 CPU minutes at tt, not the 15 planned. A 20 ps
    print step at first also capped the time step and stopped a 690 ns wake run at its 10-minute
    limit; the step is now a 25th of a CLK period. Pulse clock sources cost a quarter more time
    points through their breakpoints, so the bench clocks are sines squared by kit cells. The

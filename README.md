@@ -26,17 +26,19 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 
 | row | limit | figure | run |
 |---|---|---|---|
-| function_typ: gross errors, fast ramp | 0 | RAMP_GROSS | `make typ MODE=fast` (`sim ramp_fast tt`) |
-| fast_missing_codes | 0 | RAMP_MISSING | same run |
-| fast_transitions: worst transition error | 0.4 LSB | RAMP_WORST LSB | same run |
+| function_typ: gross errors, fast ramp | 0 | 14 (missed) | `make typ MODE=fast` (`signoff sim benches/long.toml ramp_fast --corner tt`) |
+| fast_missing_codes | 0 | 0 | same run |
+| fast_transitions: worst transition error | 0.4 LSB | 1.13 LSB (missed) | same run |
 | slow ramp rows | 0.4 LSB | not run | the slow ramp has not been run |
 | offset_sigma, 30 samples | 5 mV | 0.89 mV (mean -1.46 mV) | `make mc` (`sim offset tt --samples 30`) |
-| wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 4 at tt, WAKE_SS at ss_cold, WAKE_FF at ff_hot | `sim wake tt`, `sim wake ss_cold`, `sim wake ff_hot` |
+| wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 4 at tt, ss_cold and ff_hot | `sim wake C` |
 | power_fast (analog part only) | 20 mW | 10.25 mW | `sim power tt` |
 | power_slow (analog part only) | 7 mW | 3.61 mW | `sim power tt` |
 | power_down (analog part only) | 2 uA | 0.47 uA (entered during auto-zero), 0.36 uA (during amplification) | `sim power tt` |
 | az_stability: smallest phase margin | 60 deg | 70.3 (tt), 76.6 (ss_cold), 68.5 (ff_hot) | `sim az_loop C` |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | |
+
+The fast ramp at tt misses its rows. Its transitions, in order from 1 to 15, lie at 0.505, 0.549, 0.596, 0.644, 0.695, 0.754, 0.818, 0.895, 0.975, 1.043, 1.102, 1.156, 1.206, 1.254 and 1.297 V against 0.55 to 1.25 V in 50 mV steps: every transition below mid-scale moves down by up to 56 mV and every one above moves up by as much. This is the pattern of ladder kickback, when the other slices' plates pull their taps as CMP closes (`sim kickback tt` moves transitions 4 and 12 by -17.5 and +17.5 mV), and it is the first thing to fix. The near-Nyquist tone at tt (`make typ`, `signoff sim benches/long.toml tone_fast --corner tt`) gives codes within 2 of the ideal code of the input at each sampling instant.
 
 The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
@@ -63,7 +65,7 @@ make test           # Tcl measurement tests, controller tests, then signoff run
 | `make mc` | the offset bench on one slice, 30 fixed seeds |
 | `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `signoff run signoff/citrine.toml` |
 
-The whole-converter ramp is long: about RAMP_CPU CPU minutes at tt for 340 conversions on one ngspice thread. CI cannot give it that time at every corner, so in CI the ramp benches stop at their 2-minute budget and their rows stay on the pending list; `make typ` and `make corners` run them whole.
+The whole-converter ramp is long: 100 CPU minutes at tt for 340 conversions on one ngspice thread. CI cannot give it that time at every corner, so in CI the ramp benches stop at their 2-minute budget and their rows stay on the pending list; `make typ` and `make corners` run them whole.
 
 ## Tools
 
