@@ -1,5 +1,8 @@
 .subckt amp IN OUT P1 P2 P3 LEGB PDN VDD VSS
 
+* Inverter sizes follow "Optimization of Chopper Amplifiers for Speed and Gain" (Fotouhi),
+* Sections II and III: V1 from eq. 7, A1 from eq. 9, Td from eqs. 10 to 16, coupling loss from eq. 17.
+
 * STAGE 1
 XC1 G1 IN sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF, top plate on the gate
 XH1A H1A PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=8.25 l=0.15 ad=2.39 as=2.39 pd=17.1 ps=17.1 $ as wide as XP1A, drops 25 mV at tt

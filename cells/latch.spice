@@ -27,7 +27,8 @@ XRSA SA LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XRSB SB LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset has a whole slot
 
 * OUTPUT BUFFERS
-* QA and QB see identical inverters to keep the latch free of load asymmetry. The QA branch ends in a dummy.
+* QA and QB see identical inverters to keep the latch free of load asymmetry ("A Mismatch
+* Insensitive CMOS Dynamic Comparator for Pipeline A/D Converters", Section 2). The QA branch ends in a dummy.
 XN1A NA QA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as XN1B
 XP1A NA QA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as XP1B
 XN2A NA2 NA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as XN2B
