@@ -39,6 +39,8 @@ test-rtl:
 	sh tests/rtl/run.sh
 
 signoff: rtl
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
 test: test-scripts test-rtl signoff
