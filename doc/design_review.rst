@@ -22,7 +22,8 @@ First review
      - Fast mode, input at tap 4 or 12: the fifteen input plates pull their taps toward VIN when
        CMP closes, and the chain, still integrating, weights the early dip.
      - high
-     - 2 kOhm string; reference gates sized with the sampling gates (under 2 kOhm at ss_cold).
+     - 2 kOhm string; reference gates of the same size as the sampling gates, whose worst
+       on-resistance at ss_cold is 1.94 kOhm (measured on the sampling gate only).
      - ``sim kickback tt``: transition 4 moves by -17.5 mV and transition 12 by +17.5 mV when the
        other CMP gates close, against 3 mV budgeted. The fast ramp at tt shows the same pattern at
        full size: transitions move by up to -56 mV below mid-scale and +56 mV above, 14 gross
@@ -90,7 +91,8 @@ First review
      - Every bench's CPU time measured; whole-converter runs are cut from CI (see below).
      - The plan's 15 CPU minutes for a fast ramp is about seven times short: 100 CPU minutes at
        tt; the tone takes 25, wake about 20, power 17, kickback 14, offset about 1 a sample.
-       CI wall time of a clean-clone run on 8 cores: 22 minutes, 86 CPU minutes.
+       CI wall time of a clean-clone run of the final commit on 8 cores: 20 minutes, 85 CPU
+       minutes.
    * - R11
      - The kit's cap_mim_m3_1 has no bottom-plate capacitance; the chain gain is about 100, not
        500.

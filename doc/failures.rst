@@ -70,7 +70,7 @@ Co-simulation stopped by a time reversal
    each rise of PD. ngspice had passed the PD event to Icarus within a time step that it then
    rejected, and Icarus cannot step back. A longer input bridge delay (50 ps) made it worse; PD and
    the clock enable now have 500 ps edges in the wake and power benches, and the wake bench runs
-   through at ss_cold.
+   through at tt, ss_cold and ff_hot, alone and in CI.
 
 No CPU time in the run logs
    ``rusage totaltime`` prints nothing in batch mode, so the first runs left no CPU record. The
