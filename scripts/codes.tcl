@@ -55,17 +55,21 @@ proc codes::number_option {options name} {
     return $value
 }
 
-# Options shared by the converter measurements; returns vdd, latency, vlow, lsb, bits, top and path.
+# Options shared by the converter measurements; returns vdd, latency, vlow, lsb, bits, lead, top
+# and path. The lead is in seconds.
 proc codes::converter_options {arguments default_name} {
-    set options [parse_options $arguments {vdd "" latency 3 vlow 0.5 lsb 0.05 bits 4}]
+    set options [parse_options $arguments {vdd "" latency 3 vlow 0.5 lsb 0.05 bits 4 lead 0.2e-9}]
     set settings [dict create vdd [vdd_option $options]]
-    foreach name {latency vlow lsb bits} {
+    foreach name {latency vlow lsb bits lead} {
         dict set settings $name [number_option $options $name]
     }
     set lsb [dict get $settings lsb]
     set bits [dict get $settings bits]
     if {$lsb <= 0 || $bits < 1 || $bits != int($bits)} {
         fail "-lsb must be positive and -bits a whole number"
+    }
+    if {[dict get $settings lead] <= 0} {
+        fail "-lead must be positive, not [dict get $settings lead]"
     }
     dict set settings bits [expr {int($bits)}]
     dict set settings top [expr {(1 << int($bits)) - 1}]
@@ -290,7 +294,12 @@ proc codes::ideal_code {vin vlow lsb bits} {
 # Pair every code with the input at its sampling instant. The instants are the falling crossings
 # of trk at vdd/2. A strobe belongs to the instant nearest to its rise less latency sample periods,
 # where the period is the median spacing of the instants. Returns a list of {vin code instant}.
-proc codes::conversions {columns vdd latency bits} {
+#
+# The sampling gates kick the input pin about 30 mV low as trk falls, from some 60 ps before the
+# instant to 80 ps after it. The input is therefore read lead and twice lead before the instant,
+# ahead of the kick, and extrapolated linearly to the instant. This is exact for a ramp, and for a
+# 0.39 V tone at 48 MHz it is about 1.4 mV off with a 0.2 ns lead.
+proc codes::conversions {columns vdd latency bits lead} {
     set times [dict get $columns time]
     set instants [crossings $times [dict get $columns trk] [expr {$vdd / 2.0}] fall]
     if {[llength $instants] < 2} {
@@ -303,6 +312,9 @@ proc codes::conversions {columns vdd latency bits} {
     set period [median $spacings]
     if {$period <= 0} {
         fail "sampling instants are not spaced apart"
+    }
+    if {$lead >= $period / 4.0} {
+        fail [format "-lead %.4g s must be under a quarter of the sample period (%.4g s)" $lead $period]
     }
 
     set strobes [strobes $columns $vdd]
@@ -326,7 +338,9 @@ proc codes::conversions {columns vdd latency bits} {
             fail [format "the strobe at %.4g s has no sampling instant within half a period of %.4g s" \
                     $rise $target]
         }
-        set vin [value_at $times [dict get $columns vin] $nearest]
+        set near [value_at $times [dict get $columns vin] [expr {$nearest - $lead}]]
+        set far [value_at $times [dict get $columns vin] [expr {$nearest - 2.0 * $lead}]]
+        set vin [expr {2.0 * $near - $far}]
         lappend result [list $vin [code_at $columns $vdd $bits $middle] $nearest]
     }
     return $result

@@ -6,7 +6,7 @@ dict with settings {}
 
 # CONVERSIONS
 set columns [codes::read_columns $path [list time trk vin valid {*}[codes::code_columns $bits]]]
-set conversions [codes::conversions $columns $vdd $latency $bits]
+set conversions [codes::conversions $columns $vdd $latency $bits $lead]
 set codes [lmap conversion $conversions {lindex $conversion 1}]
 
 # MISSING CODES AND GROSS ERRORS
@@ -26,7 +26,8 @@ foreach conversion $conversions {
 
 # TRANSITIONS
 # Code density: with the samples sorted by input, transition k lies between the last sample
-# below position count(code < k) and the first at or above it.
+# below position count(code < k) and the first at or above it. The midpoint is reported, and the
+# error bound adds half of that gap because the transition can be anywhere within it.
 set sorted [lsort -real -index 0 $conversions]
 set count [llength $sorted]
 set transitions {}
@@ -44,7 +45,7 @@ for {set k 1} {$k <= $top} {incr k} {
     }
     set below [lindex $sorted [expr {$position - 1}] 0]
     set above [lindex $sorted $position 0]
-    dict set transitions $k [expr {($below + $above) / 2.0}]
+    dict set transitions $k [list [expr {($below + $above) / 2.0}] [expr {$above - $below}]]
 }
 
 # REPORT
@@ -53,11 +54,16 @@ codes::report conversions $count
 codes::report missing_codes $missing
 codes::report gross_errors $gross
 set worst 0.0
-dict for {k level} $transitions {
+set widest 0.0
+dict for {k transition} $transitions {
+    lassign $transition level gap
     codes::report transition_${k}_v $level
-    set error [expr {abs($level - ($vlow + $k * $lsb)) / $lsb}]
+    set error [expr {(abs($level - ($vlow + $k * $lsb)) + $gap / 2.0) / $lsb}]
     if {$error > $worst} {
         set worst $error
+    }
+    if {$gap / $lsb > $widest} {
+        set widest [expr {$gap / $lsb}]
     }
 }
 if {[llength $unresolved] > 0} {
@@ -65,3 +71,4 @@ if {[llength $unresolved] > 0} {
             the input never reaches both sides"
 }
 codes::report worst_error_lsb $worst
+codes::report worst_gap_lsb $widest

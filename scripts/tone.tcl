@@ -6,7 +6,7 @@ dict with settings {}
 
 # CONVERSIONS
 set columns [codes::read_columns $path [list time trk vin valid {*}[codes::code_columns $bits]]]
-set conversions [codes::conversions $columns $vdd $latency $bits]
+set conversions [codes::conversions $columns $vdd $latency $bits $lead]
 
 # ERROR AGAINST THE IDEAL CODE
 set worst 0

@@ -66,12 +66,15 @@ proc add_code_change {signals_name time old new edge high} {
 # CONVERTER RUNS
 
 # One conversion a sample period. trk is high in the first slot and its fall is the sampling
-# instant. vin equals each level exactly at its instant and slopes by skew across the trk fall, so
-# a wrong edge or threshold reads another input. Each code comes on a VALID strobe one slot long,
-# latency periods after its instant, with the code bits settling codedelay after VALID rises.
+# instant. vin equals each level exactly at its instant and runs straight through it, rising by
+# skew every half trk fall, from approach before the instant to the end of the fall. Between
+# conversions vin runs slowly to the next level, so a wrong edge, threshold or reading time reads
+# another input. A glitch, given as {offset volts} points around the instant, is added at every
+# instant. Each code comes on a VALID strobe one slot long, latency periods after its instant, with
+# the code bits settling codedelay after VALID rises.
 proc conversion_run {path levels codes args} {
     set settings [dict merge {period 10e-9 vdd 1.8 latency 3 skew 0.01 trkfall 50e-12
-        edge 50e-12 codedelay 0.2e-9 start 5e-9} $args]
+        approach 0.5e-9 edge 50e-12 codedelay 0.2e-9 start 5e-9 glitch {}} $args]
     dict with settings {}
     set slot [expr {$period / 4.0}]
     set count [llength $levels]
@@ -80,15 +83,24 @@ proc conversion_run {path levels codes args} {
     set signals [dict create trk {{0 0}} valid {{0 0}} code0 {{0 0}} code1 {{0 0}} code2 {{0 0}} \
             code3 {{0 0}}]
     set vin {}
+    set instants {}
     for {set n 0} {$n < $total} {incr n} {
         set level [lindex $levels [expr {min($n, $count - 1)}]]
         set rise [expr {$start + $n * $period}]
         set fall [expr {$rise + $slot}]
+        set instant [expr {$fall + $trkfall / 2.0}]
         dict lappend signals trk [list $rise 0] [list [expr {$rise + $edge}] $vdd] [list $fall $vdd] \
                 [list [expr {$fall + $trkfall}] 0]
-        lappend vin [list $fall [expr {$level - $skew}]] \
-                [list [expr {$fall + $trkfall / 2.0}] $level] \
+        if {$approach > $trkfall / 2.0} {
+            lappend vin [list [expr {$instant - $approach}] \
+                    [expr {$level - $skew * $approach / ($trkfall / 2.0)}]]
+        }
+        lappend vin [list $fall [expr {$level - $skew}]] [list $instant $level] \
                 [list [expr {$fall + $trkfall}] [expr {$level + $skew}]]
+        lappend instants $instant
+    }
+    if {[llength $glitch] > 0} {
+        set vin [add_glitch $vin $instants $glitch]
     }
     dict set signals vin $vin
 
@@ -109,14 +121,42 @@ proc conversion_run {path levels codes args} {
     write_signals $path {trk vin valid code0 code1 code2 code3} $signals
 }
 
+# Sum of a signal and a glitch repeated at every instant, with rows at the breakpoints of both.
+proc add_glitch {points instants glitch} {
+    set first [lindex $glitch 0 0]
+    set last [lindex $glitch end 0]
+    set times [lmap point $points {lindex $point 0}]
+    foreach instant $instants {
+        foreach point $glitch {
+            lappend times [expr {$instant + [lindex $point 0]}]
+        }
+    }
+    set result {}
+    foreach t [lsort -real -unique $times] {
+        set value [value_at $points $t]
+        foreach instant $instants {
+            if {$t >= $instant + $first && $t <= $instant + $last} {
+                set value [expr {$value + [value_at $glitch [expr {$t - $instant}]]}]
+            }
+        }
+        lappend result [list $t $value]
+    }
+    return $result
+}
+
 # Levels straddling each transition by 2 mV, so the code-density estimate is the transition itself.
-proc straddle {transitions} {
+# Spans give other distances below and above for some transitions, as k {below above}.
+proc straddle {transitions {spans {}}} {
     set levels [list 0.51]
     set codes [list 0]
     set k 0
     foreach transition $transitions {
         incr k
-        lappend levels [expr {$transition - 0.002}] [expr {$transition + 0.002}]
+        lassign {0.002 0.002} below above
+        if {[dict exists $spans $k]} {
+            lassign [dict get $spans $k] below above
+        }
+        lappend levels [expr {$transition - $below}] [expr {$transition + $above}]
         lappend codes [expr {$k - 1}] $k
     }
     lappend levels 1.29
@@ -151,6 +191,28 @@ conversion_run [file join $here ramp_vdd.dat] $levels $codes vdd 1.2 trkfall 1e-
 # Codes two periods after their instants.
 lassign [straddle [transitions {9 -0.01}]] levels codes
 conversion_run [file join $here ramp_latency.dat] $levels $codes latency 2
+
+# The sampling gates kick vin at every instant, by -29.5 mV at the trk crossing and not at all
+# before -80 ps or after +80 ps, on the transitions of ramp_shift_a.
+set kick {{-80e-12 0} {-60e-12 0.0013} {-40e-12 0.0025} {-20e-12 -0.021} {0 -0.0295} {20e-12 -0.019}
+    {40e-12 -0.005} {80e-12 0}}
+lassign [straddle [transitions {3 -0.02 12 0.015}]] levels codes
+conversion_run [file join $here ramp_glitch.dat] $levels $codes glitch $kick
+
+# Transition 4 straddled 25 mV below and 5 mV above, so its midpoint is 0.2 LSB low across a gap of
+# 0.6 LSB, and transition 11 0.4 LSB high; then the other way round.
+lassign [straddle [transitions {11 0.02}] {4 {0.025 0.005}}] levels codes
+conversion_run [file join $here ramp_gap_a.dat] $levels $codes
+lassign [straddle [transitions {4 0.02}] {11 {0.025 0.005}}] levels codes
+conversion_run [file join $here ramp_gap_b.dat] $levels $codes
+
+# A ramp of 30 mV (0.6 LSB) steps from 0.505 V with ideal codes: every third transition has its
+# midpoint on the ideal point and the others are 0.2 LSB off.
+set levels {}
+for {set step 0} {$step < 28} {incr step} {
+    lappend levels [expr {0.505 + 0.03 * $step}]
+}
+conversion_run [file join $here ramp_step.dat] $levels [lmap vin $levels {ideal $vin}]
 
 # Code 7 never comes out, code 8 stands in for it (one code off, not gross), and two conversions
 # are gross errors, one by 5 codes and one by exactly 2.
@@ -197,6 +259,7 @@ lset codes 2 [expr {[lindex $codes 2] - 3}]
 lset codes 11 [expr {[lindex $codes 11] + 2}]
 conversion_run [file join $here tone_b.dat] $levels $codes
 conversion_run [file join $here tone_exact.dat] $levels [lmap vin $levels {ideal $vin}]
+conversion_run [file join $here tone_glitch.dat] $levels [lmap vin $levels {ideal $vin}] glitch $kick
 
 # WAKE RUNS
 
