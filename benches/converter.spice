@@ -1,6 +1,11 @@
 * CONVERTER AND ITS SURROUNDINGS
 * The including deck drives vin_src, pd_src, fast_src, slow_src (clock select) and clken_src.
 
+* With any XSPICE device present ngspice lowers trtol to 1 for the whole circuit. xtrtol = 2 keeps
+* transitions 4 and 12 within 0.05 mV of the trtol 1 result and saves about a fifth of the time;
+* 4 moved transition 4 by 0.5 mV and 7 by 0.9 to 1.3 mV (0.5 mV steps, tt).
+.options xtrtol=2
+
 .include cells/slice.spice
 .include cells/adc_core.spice
 .include benches/controller.spice
@@ -12,12 +17,12 @@ VDD vdd 0 {vdd}
 VDDRX vdd_rx 0 {vdd}
 
 * REFERENCES
-* the receiver's reference, 25 Ohm each, 10 pF of decoupling at the pins
+* the receiver's reference, 5 Ohm each, 10 pF of decoupling at the pins
 VREFP refp_src 0 1.3
-RREFP refp_src refp 25
+RREFP refp_src refp 5
 CREFP refp 0 10p
 VREFN refn_src 0 0.5
-RREFN refn_src refn 25
+RREFN refn_src refn 5
 CREFN refn 0 10p
 
 * INPUT

@@ -3,19 +3,22 @@ citrine-flash power in fast mode, slow mode and power-down
 
 * SEQUENCE
 * Fast mode from 20 ns; power-down entered in the middle of an auto-zero slot at 187.5 ns;
-* slow clock and FAST low while down; slow mode from 305 ns; power-down entered in the middle
-* of an amplification slot at 720 ns. The receiver stops CLK on the first edge after PD. PD and
+* slow clock and FAST low while down; slow mode from 385 ns; power-down entered in the middle
+* of an amplification slot at 800 ns. The receiver stops CLK on the first edge after PD. PD and
 * the clock enable have 500 ps edges, as in the wake bench.
+* With only its REFN end opened, the string charges its taps to REFP with an 11 ns time
+* constant (4 R C / pi^2), so the down current is read from 140 ns after PD, once the string
+* carries none.
 VIN vin_src 0 0.9
 VPD pd_src 0 PWL(0 {vdd} 20n {vdd} 20.5n 0 187.5n 0 188n {vdd}
-+ 305n {vdd} 305.5n 0 720n 0 720.5n {vdd})
-VCLKEN clken_src 0 PWL(0 {vdd} 189n {vdd} 189.5n 0 300n 0 300.5n {vdd} 726n {vdd} 726.5n 0)
-VFAST fast_src 0 PWL(0 {vdd} 290n {vdd} 290.05n 0)
-VSLOW slow_src 0 PWL(0 0 290n 0 290.05n {vdd})
++ 385n {vdd} 385.5n 0 800n 0 800.5n {vdd})
+VCLKEN clken_src 0 PWL(0 {vdd} 189n {vdd} 189.5n 0 380n 0 380.5n {vdd} 806n {vdd} 806.5n 0)
+VFAST fast_src 0 PWL(0 {vdd} 370n {vdd} 370.05n 0)
+VSLOW slow_src 0 PWL(0 0 370n 0 370.05n {vdd})
 
 .include benches/converter.spice
 
-.tran 100p 830n
+.tran 100p 980n
 
 .control
 set num_threads=1
@@ -26,9 +29,9 @@ run
 let p = -(v(vdd)*i(vdd) + v(refp_src)*i(vrefp) + v(refn_src)*i(vrefn))
 let i_down = -(i(vdd) + i(vrefp))
 meas tran p_fast avg p from=86.25n to=166.25n
-meas tran p_slow avg p from=495n to=655n
-meas tran i_down_az avg i_down from=260n to=280n
-meas tran i_down_amp avg i_down from=800n to=820n
+meas tran p_slow avg p from=575n to=735n
+meas tran i_down_az avg i_down from=330n to=350n
+meas tran i_down_amp avg i_down from=940n to=960n
 
 let analog_fast_mw = p_fast*1e3
 let analog_slow_mw = p_slow*1e3

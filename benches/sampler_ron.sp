@@ -5,28 +5,28 @@ sampler_ron: on-resistance of the sampling gate over the input range
 VDD vdd 0 {vdd}
 VREFP refp_pin 0 1.3
 VREFN refn_pin 0 0.5
-RREFP refp_pin refp 25
-RREFN refn_pin refn 25
+RREFP refp_pin refp 5
+RREFN refn_pin refn 5
 CREFP refp 0 10p
 CREFN refn 0 10p
 
 * TAPS
-R16 refp tap15 125
-R15 tap15 tap14 125
-R14 tap14 tap13 125
-R13 tap13 tap12 125
-R12 tap12 tap11 125
-R11 tap11 tap10 125
-R10 tap10 tap9 125
-R9 tap9 tap8 125
-R8 tap8 tap7 125
-R7 tap7 tap6 125
-R6 tap6 tap5 125
-R5 tap5 tap4 125
-R4 tap4 tap3 125
-R3 tap3 tap2 125
-R2 tap2 tap1 125
-R1 tap1 refn 125
+R16 refp tap15 37.5
+R15 tap15 tap14 37.5
+R14 tap14 tap13 37.5
+R13 tap13 tap12 37.5
+R12 tap12 tap11 37.5
+R11 tap11 tap10 37.5
+R10 tap10 tap9 37.5
+R9 tap9 tap8 37.5
+R8 tap8 tap7 37.5
+R7 tap7 tap6 37.5
+R6 tap6 tap5 37.5
+R5 tap5 tap4 37.5
+R4 tap4 tap3 37.5
+R3 tap3 tap2 37.5
+R2 tap2 tap1 37.5
+R1 tap1 refn 37.5
 
 * INPUT
 * One conversion a level, 10 ns apart, each level set during the amplify slots of the previous conversion.

@@ -1,13 +1,15 @@
 citrine-flash wake from power-down, fast mode, three DC inputs
 .param tclk=2.5n fast=1
 .param tconv={4*tclk}
-.param twin={18*tconv}
+.param twin={20*tconv}
 .param trun={12*tconv}
 .param tstop={3*twin}
 
 * INPUT AND POWER-DOWN
 * Each window: the input settles in power-down, the receiver starts CLK, releases PD after two
-* clocks, and stops CLK one clock after it raises PD again. PD and the clock enable have 500 ps
+* clocks, and stops CLK one clock after it raises PD again. PD stays high for 80 ns between
+* windows, over five of the open string's 11 to 13 ns time constants, so every release starts
+* with the taps charged to REFP as after a long sleep. PD and the clock enable have 500 ps
 * edges: with 50 ps edges ngspice sometimes rejected the step that had already passed PD's rise
 * to Icarus, which then stopped the run with a time reversal.
 VIN vin_src 0 PWL(0 0.525 {twin-2*tconv} 0.525 {twin-2*tconv+1n} 0.925

@@ -1,52 +1,139 @@
 .subckt ladder REFP REFN PDN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 VDD VSS
 
+* Each tap carries 4.4 pF, so that the input plates draw their charge from it when CMP closes
+* instead of through the string. The tap next to the input then dips about 2 mV instead of 46 mV,
+* under the 5 mV at which stage 3 rails the wrong way. What is left at LAT is the string's slow
+* tail, R C / pi^2 = 4 ns, about 2.4 mV at taps 4 and 12 at ss_cold by a linear model (3 mV with
+* 2.95 pF a tap). A stiffer string would narrow the window of reference impedance that the end
+* segments are trimmed for.
+
 * POWER-DOWN SWITCH
-* nMOS at the REFN end: it sees 1.3 V of VGS, where a pMOS at REFP would see 1.3 V of VSG with
-* body effect and need about six times the width for the same on-resistance.
-XMSW BOT PDN REFN VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22 $ 13.6 Ohm at tt, under 1 mV of tap error over corners
+* nMOS at the REFN end, where it sees 1.3 V of VGS. With the 5 Ohm reference it stays under 1/40
+* of the string, because neither tracks res_high_po over the corners.
+XMSW BOT PDN REFN VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=9.28 ps=19.86 $ 6.9 Ohm at tt
 
 * BOTTOM SEGMENT
-* 125 Ohm less the 25 Ohm reference impedance and the switch: three 259 Ohm pieces in parallel
-* keep the head share of the resistance near that of the inner segments.
-XRB1 BOT TAP1 VSS sky130_fd_pr__res_high_po w=2.85 l=1.02 $ 259 Ohm
-XRB2 BOT TAP1 VSS sky130_fd_pr__res_high_po w=2.85 l=1.02 $ 259 Ohm
-XRB3 BOT TAP1 VSS sky130_fd_pr__res_high_po w=2.85 l=1.02 $ 259 Ohm
+* 37.5 Ohm less the reference and the switch, in pieces close to the inner ones in length
+XRB1 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
+XRB2 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
+XRB3 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
+XRB4 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
+XRB5 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
+XRB6 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
 
 * INNER SEGMENTS
-* 125 Ohm each, two 250 Ohm pieces in parallel, 2.85 um wide for matching
-XR1_1 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR1_2 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR2_1 TAP2 TAP3 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR2_2 TAP2 TAP3 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR3_1 TAP3 TAP4 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR3_2 TAP3 TAP4 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR4_1 TAP4 TAP5 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR4_2 TAP4 TAP5 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR5_1 TAP5 TAP6 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR5_2 TAP5 TAP6 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR6_1 TAP6 TAP7 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR6_2 TAP6 TAP7 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR7_1 TAP7 TAP8 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR7_2 TAP7 TAP8 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR8_1 TAP8 TAP9 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR8_2 TAP8 TAP9 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR9_1 TAP9 TAP10 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR9_2 TAP9 TAP10 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR10_1 TAP10 TAP11 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR10_2 TAP10 TAP11 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR11_1 TAP11 TAP12 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR11_2 TAP11 TAP12 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR12_1 TAP12 TAP13 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR12_2 TAP12 TAP13 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR13_1 TAP13 TAP14 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR13_2 TAP13 TAP14 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR14_1 TAP14 TAP15 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
-XR14_2 TAP14 TAP15 VSS sky130_fd_pr__res_high_po w=2.85 l=0.94 $ 250 Ohm
+* 37.5 Ohm each, four 150 Ohm pieces in parallel
+XR1_1 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR1_2 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR1_3 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR1_4 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR2_1 TAP2 TAP3 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR2_2 TAP2 TAP3 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR2_3 TAP2 TAP3 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR2_4 TAP2 TAP3 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR3_1 TAP3 TAP4 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR3_2 TAP3 TAP4 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR3_3 TAP3 TAP4 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR3_4 TAP3 TAP4 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR4_1 TAP4 TAP5 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR4_2 TAP4 TAP5 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR4_3 TAP4 TAP5 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR4_4 TAP4 TAP5 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR5_1 TAP5 TAP6 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR5_2 TAP5 TAP6 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR5_3 TAP5 TAP6 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR5_4 TAP5 TAP6 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR6_1 TAP6 TAP7 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR6_2 TAP6 TAP7 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR6_3 TAP6 TAP7 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR6_4 TAP6 TAP7 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR7_1 TAP7 TAP8 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR7_2 TAP7 TAP8 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR7_3 TAP7 TAP8 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR7_4 TAP7 TAP8 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR8_1 TAP8 TAP9 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR8_2 TAP8 TAP9 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR8_3 TAP8 TAP9 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR8_4 TAP8 TAP9 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR9_1 TAP9 TAP10 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR9_2 TAP9 TAP10 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR9_3 TAP9 TAP10 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR9_4 TAP9 TAP10 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR10_1 TAP10 TAP11 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR10_2 TAP10 TAP11 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR10_3 TAP10 TAP11 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR10_4 TAP10 TAP11 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR11_1 TAP11 TAP12 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR11_2 TAP11 TAP12 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR11_3 TAP11 TAP12 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR11_4 TAP11 TAP12 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR12_1 TAP12 TAP13 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR12_2 TAP12 TAP13 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR12_3 TAP12 TAP13 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR12_4 TAP12 TAP13 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR13_1 TAP13 TAP14 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR13_2 TAP13 TAP14 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR13_3 TAP13 TAP14 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR13_4 TAP13 TAP14 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR14_1 TAP14 TAP15 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR14_2 TAP14 TAP15 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR14_3 TAP14 TAP15 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
+XR14_4 TAP14 TAP15 VSS sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 150 Ohm
 
 * TOP SEGMENT
-* 125 Ohm less the 25 Ohm reference impedance: three 300 Ohm pieces in parallel
-XRT1 TAP15 REFP VSS sky130_fd_pr__res_high_po w=2.85 l=1.38 $ 300 Ohm
-XRT2 TAP15 REFP VSS sky130_fd_pr__res_high_po w=2.85 l=1.38 $ 300 Ohm
-XRT3 TAP15 REFP VSS sky130_fd_pr__res_high_po w=2.85 l=1.38 $ 300 Ohm
+* 37.5 Ohm less the 5 Ohm reference
+XRT1 TAP15 REFP VSS sky130_fd_pr__res_high_po w=5.73 l=1.585 $ 162.5 Ohm, five in parallel
+XRT2 TAP15 REFP VSS sky130_fd_pr__res_high_po w=5.73 l=1.585 $ 162.5 Ohm, five in parallel
+XRT3 TAP15 REFP VSS sky130_fd_pr__res_high_po w=5.73 l=1.585 $ 162.5 Ohm, five in parallel
+XRT4 TAP15 REFP VSS sky130_fd_pr__res_high_po w=5.73 l=1.585 $ 162.5 Ohm, five in parallel
+XRT5 TAP15 REFP VSS sky130_fd_pr__res_high_po w=5.73 l=1.585 $ 162.5 Ohm, five in parallel
+
+* TAP DECOUPLING
+* three 27 um squares a tap, 4.4 pF, top plate on the tap; 40 ns of R C with the string
+XCT1A TAP1 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT1B TAP1 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT1C TAP1 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT2A TAP2 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT2B TAP2 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT2C TAP2 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT3A TAP3 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT3B TAP3 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT3C TAP3 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT4A TAP4 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT4B TAP4 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT4C TAP4 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT5A TAP5 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT5B TAP5 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT5C TAP5 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT6A TAP6 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT6B TAP6 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT6C TAP6 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT7A TAP7 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT7B TAP7 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT7C TAP7 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT8A TAP8 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT8B TAP8 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT8C TAP8 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT9A TAP9 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT9B TAP9 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT9C TAP9 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT10A TAP10 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT10B TAP10 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT10C TAP10 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT11A TAP11 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT11B TAP11 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT11C TAP11 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT12A TAP12 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT12B TAP12 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT12C TAP12 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT13A TAP13 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT13B TAP13 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT13C TAP13 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT14A TAP14 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT14B TAP14 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT14C TAP14 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT15A TAP15 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT15B TAP15 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
+XCT15C TAP15 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF
 
 .ends ladder

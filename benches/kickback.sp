@@ -1,224 +1,0 @@
-citrine-flash kickback: transitions 4 and 12 with the other CMP gates closing or held open
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/slice.spice
-.param slot=2.5n
-.param vc=0.7
-.param others=1
-
-* SUPPLY AND REFERENCES
-VDD vdd 0 {vdd}
-VREFP refp_src 0 1.3
-RREFP refp_src refp 25
-CREFP refp 0 10p
-VREFN refn_src 0 0.5
-RREFN refn_src refn 25
-CREFN refn 0 10p
-
-* INPUT
-* A staircase of 0.05 LSB a conversion across the tap at vc, stepped early in s0
-VVIN vin_src 0 PWL(0 {vc-0.0275} {(4+0.2)*slot} {vc-0.0275+0.0025*0} {(4+0.2)*slot+50p} 
-+ {vc-0.0275+0.0025*1} {(8+0.2)*slot} {vc-0.0275+0.0025*1} {(8+0.2)*slot+50p} {vc-0.0275+0.0025*2} 
-+ {(12+0.2)*slot} {vc-0.0275+0.0025*2} {(12+0.2)*slot+50p} {vc-0.0275+0.0025*3} {(16+0.2)*slot} 
-+ {vc-0.0275+0.0025*3} {(16+0.2)*slot+50p} {vc-0.0275+0.0025*4} {(20+0.2)*slot} {vc-0.0275+0.0025*4} 
-+ {(20+0.2)*slot+50p} {vc-0.0275+0.0025*5} {(24+0.2)*slot} {vc-0.0275+0.0025*5} {(24+0.2)*slot+50p} 
-+ {vc-0.0275+0.0025*6} {(28+0.2)*slot} {vc-0.0275+0.0025*6} {(28+0.2)*slot+50p} {vc-0.0275+0.0025*7} 
-+ {(32+0.2)*slot} {vc-0.0275+0.0025*7} {(32+0.2)*slot+50p} {vc-0.0275+0.0025*8} {(36+0.2)*slot} 
-+ {vc-0.0275+0.0025*8} {(36+0.2)*slot+50p} {vc-0.0275+0.0025*9} {(40+0.2)*slot} {vc-0.0275+0.0025*9} 
-+ {(40+0.2)*slot+50p} {vc-0.0275+0.0025*10} {(44+0.2)*slot} {vc-0.0275+0.0025*10} 
-+ {(44+0.2)*slot+50p} {vc-0.0275+0.0025*11} {(48+0.2)*slot} {vc-0.0275+0.0025*11} 
-+ {(48+0.2)*slot+50p} {vc-0.0275+0.0025*12} {(52+0.2)*slot} {vc-0.0275+0.0025*12} 
-+ {(52+0.2)*slot+50p} {vc-0.0275+0.0025*13} {(56+0.2)*slot} {vc-0.0275+0.0025*13} 
-+ {(56+0.2)*slot+50p} {vc-0.0275+0.0025*14} {(60+0.2)*slot} {vc-0.0275+0.0025*14} 
-+ {(60+0.2)*slot+50p} {vc-0.0275+0.0025*15} {(64+0.2)*slot} {vc-0.0275+0.0025*15} 
-+ {(64+0.2)*slot+50p} {vc-0.0275+0.0025*16} {(68+0.2)*slot} {vc-0.0275+0.0025*16} 
-+ {(68+0.2)*slot+50p} {vc-0.0275+0.0025*17} {(72+0.2)*slot} {vc-0.0275+0.0025*17} 
-+ {(72+0.2)*slot+50p} {vc-0.0275+0.0025*18} {(76+0.2)*slot} {vc-0.0275+0.0025*18} 
-+ {(76+0.2)*slot+50p} {vc-0.0275+0.0025*19} {(80+0.2)*slot} {vc-0.0275+0.0025*19} 
-+ {(80+0.2)*slot+50p} {vc-0.0275+0.0025*20} {(84+0.2)*slot} {vc-0.0275+0.0025*20} 
-+ {(84+0.2)*slot+50p} {vc-0.0275+0.0025*21})
-RIN vin_src vin 50
-RW_VIN vin vin_arr 4
-CW_VIN vin_arr 0 20f
-
-* PHASES
-* Fast-mode slots from pulse sources with 50 ps edges, one kit buffer a phase as in the array.
-* CMP reaches slices 4 and 12 through one kit gate and the other 13 slices through another, whose
-* enable holds their reference gates open when others = 0.
-VTRK trk_src 0 PULSE({vdd} 0 {slot} 50p 50p {3*slot-50p} {4*slot})
-VP1 p1_src 0 PULSE({vdd} 0 {slot} 50p 50p {3*slot-50p} {4*slot})
-VP2 p2_src 0 PULSE({vdd} 0 {2*slot} 50p 50p {2*slot-50p} {4*slot})
-VP3 p3_src 0 PULSE({vdd} 0 {2*slot} 50p 50p {2*slot-50p} {4*slot})
-VCMP cmp_src 0 PULSE(0 {vdd} {2*slot} 50p 50p {2*slot-50p} {4*slot})
-VLAT lat_src 0 PULSE(0 {vdd} {3*slot} 50p 50p {2*slot-50p} {4*slot})
-VLEGB legb_src 0 {vdd}
-VPDN pdn_src 0 {vdd}
-VOWN own_en 0 {vdd}
-VOTHER other_en 0 {others*vdd}
-
-.subckt phase_drive IN OUT VDD
-XBUF IN 0 0 VDD VDD BUF sky130_fd_sc_hd__buf_8
-RW BUF OUT 55
-CW OUT 0 12f
-.ends phase_drive
-XDTRK trk_src trk_arr vdd phase_drive
-XDP1 p1_src p1_arr vdd phase_drive
-XDP2 p2_src p2_arr vdd phase_drive
-XDP3 p3_src p3_arr vdd phase_drive
-XDLAT lat_src lat_arr vdd phase_drive
-XDLEGB legb_src legb_arr vdd phase_drive
-XDPDN pdn_src pdn_arr vdd phase_drive
-XGOWN cmp_src own_en 0 0 vdd vdd cmp_own_in sky130_fd_sc_hd__and2_1
-XGOTHER cmp_src other_en 0 0 vdd vdd cmp_other_in sky130_fd_sc_hd__and2_1
-XDCMPOWN cmp_own_in cmp_own vdd phase_drive
-XDCMPOTHER cmp_other_in cmp_other vdd phase_drive
-
-* LADDER, DRIVER AND SLICES
-XLADDER refp refn pdn_arr tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd 0 ladder
-RT1 tap1 vref1 10
-CT1 vref1 0 6f
-RT2 tap2 vref2 10
-CT2 vref2 0 6f
-RT3 tap3 vref3 10
-CT3 vref3 0 6f
-RT4 tap4 vref4 10
-CT4 vref4 0 6f
-RT5 tap5 vref5 10
-CT5 vref5 0 6f
-RT6 tap6 vref6 10
-CT6 vref6 0 6f
-RT7 tap7 vref7 10
-CT7 vref7 0 6f
-RT8 tap8 vref8 10
-CT8 vref8 0 6f
-RT9 tap9 vref9 10
-CT9 vref9 0 6f
-RT10 tap10 vref10 10
-CT10 vref10 0 6f
-RT11 tap11 vref11 10
-CT11 vref11 0 6f
-RT12 tap12 vref12 10
-CT12 vref12 0 6f
-RT13 tap13 vref13 10
-CT13 vref13 0 6f
-RT14 tap14 vref14 10
-CT14 vref14 0 6f
-RT15 tap15 vref15 10
-CT15 vref15 0 6f
-XTRKDRV vin_arr trk_arr cmp_own trkn trkp vdd 0 trk_driver
-XSLICE1 vin_arr vref1 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d1 vdd 0 slice
-XSLICE2 vin_arr vref2 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d2 vdd 0 slice
-XSLICE3 vin_arr vref3 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d3 vdd 0 slice
-XSLICE4 vin_arr vref4 trkn trkp cmp_own p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d4 vdd 0 slice
-XSLICE5 vin_arr vref5 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d5 vdd 0 slice
-XSLICE6 vin_arr vref6 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d6 vdd 0 slice
-XSLICE7 vin_arr vref7 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d7 vdd 0 slice
-XSLICE8 vin_arr vref8 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d8 vdd 0 slice
-XSLICE9 vin_arr vref9 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d9 vdd 0 slice
-XSLICE10 vin_arr vref10 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d10 vdd 0 slice
-XSLICE11 vin_arr vref11 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d11 vdd 0 slice
-XSLICE12 vin_arr vref12 trkn trkp cmp_own p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d12 vdd 0 slice
-XSLICE13 vin_arr vref13 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d13 vdd 0 slice
-XSLICE14 vin_arr vref14 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d14 vdd 0 slice
-XSLICE15 vin_arr vref15 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d15 vdd 0 slice
-CD1 d1 0 30f
-CD2 d2 0 30f
-CD3 d3 0 30f
-CD4 d4 0 30f
-CD5 d5 0 30f
-CD6 d6 0 30f
-CD7 d7 0 30f
-CD8 d8 0 30f
-CD9 d9 0 30f
-CD10 d10 0 30f
-CD11 d11 0 30f
-CD12 d12 0 30f
-CD13 d13 0 30f
-CD14 d14 0 30f
-CD15 d15 0 30f
-
-.tran 100p {23*4*slot}
-
-.control
-set num_threads=1
-save v(d4) v(d12)
-
-* TRANSITION 4, OTHERS CLOSING
-alterparam vc = 0.7
-alterparam others = 1
-reset
-run
-let below = 0
-let k = 2
-while k < 22
-  let tread = (4*k + 4.8)*2.5e-9
-  meas tran dk find v(d4) at=$&tread
-  if dk < 0.9
-    let below = below + 1
-  end
-  let k = k + 1
-end
-let transition = 0.7 - 0.0275 + 0.0025*(2 + below) - 0.00125
-set t4_closing = "$&transition"
-
-* TRANSITION 4, OTHERS HELD OPEN
-alterparam vc = 0.7
-alterparam others = 0
-reset
-run
-let below = 0
-let k = 2
-while k < 22
-  let tread = (4*k + 4.8)*2.5e-9
-  meas tran dk find v(d4) at=$&tread
-  if dk < 0.9
-    let below = below + 1
-  end
-  let k = k + 1
-end
-let transition = 0.7 - 0.0275 + 0.0025*(2 + below) - 0.00125
-set t4_open = "$&transition"
-
-* TRANSITION 12, OTHERS CLOSING
-alterparam vc = 1.1
-alterparam others = 1
-reset
-run
-let below = 0
-let k = 2
-while k < 22
-  let tread = (4*k + 4.8)*2.5e-9
-  meas tran dk find v(d12) at=$&tread
-  if dk < 0.9
-    let below = below + 1
-  end
-  let k = k + 1
-end
-let transition = 1.1 - 0.0275 + 0.0025*(2 + below) - 0.00125
-set t12_closing = "$&transition"
-
-* TRANSITION 12, OTHERS HELD OPEN
-alterparam vc = 1.1
-alterparam others = 0
-reset
-run
-let below = 0
-let k = 2
-while k < 22
-  let tread = (4*k + 4.8)*2.5e-9
-  meas tran dk find v(d12) at=$&tread
-  if dk < 0.9
-    let below = below + 1
-  end
-  let k = k + 1
-end
-let transition = 1.1 - 0.0275 + 0.0025*(2 + below) - 0.00125
-set t12_open = "$&transition"
-
-let transition_4_v = $t4_closing
-let transition_12_v = $t12_closing
-let shift_t4_mv = ($t4_closing - $t4_open)*1e3
-let shift_t12_mv = ($t12_closing - $t12_open)*1e3
-print transition_4_v transition_12_v shift_t4_mv shift_t12_mv
-rusage time
-.endc
-.end
