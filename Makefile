@@ -6,7 +6,7 @@ MODE    ?= fast
 CORNERS := tt ss_cold ff_hot
 BUILD   := build
 
-.PHONY: all rtl typ corners mc test test-scripts test-rtl signoff clean
+.PHONY: all rtl typ corners kickback mc test test-scripts test-rtl signoff clean
 
 all: rtl
 
@@ -18,14 +18,22 @@ $(BUILD)/rtl/citrine_ctrl.vvp: rtl/citrine_ctrl.sv rtl/citrine_ctrl_cosim.sv
 	iverilog -g2012 -o $@ -s citrine_ctrl_cosim rtl/citrine_ctrl_cosim.sv rtl/citrine_ctrl.sv
 
 # TRANSISTOR RUNS
+# The ramps run at 0.05 LSB a conversion here, against 0.1 LSB in CI.
 typ: rtl
-	$(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner tt
+	$(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner tt -D resolution=fine
 	$(SIGNOFF) sim $(LONG) tone_$(MODE) --corner tt
 
 corners: rtl
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner $$corner -D resolution=fine || exit 1; \
 	  $(SIGNOFF) sim $(LONG) tone_$(MODE) --corner $$corner || exit 1; \
+	done
+
+kickback:
+	for corner in $(CORNERS); do \
+	  for mode in fast slow; do \
+	    $(SIGNOFF) sim $(LONG) kickback_$$mode --corner $$corner || exit 1; \
+	  done; \
 	done
 
 mc:

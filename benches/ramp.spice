@@ -1,10 +1,11 @@
 * SLOW RAMP
-* 0.475 V to 1.325 V at 0.05 LSB a conversion, once the converter has woken
+* 0.525 V to 1.275 V at one step a conversion, once the converter has woken
 .param tconv={4*tclk}
-.param nconv=340
-.param tstart={12*tconv}
-.param tstop={tstart + (nconv + 5)*tconv}
-VIN vin_src 0 PWL(0 0.475 {tstart} 0.475 {tstart + nconv*tconv} 1.325)
+.param vstart=0.525 vstop=1.275
+.param nconv={nint((vstop - vstart)/step)}
+.param tstart={8*tconv}
+.param tstop={tstart + (nconv + 4)*tconv}
+VIN vin_src 0 PWL(0 {vstart} {tstart} {vstart} {tstart + nconv*tconv} {vstop})
 VPD pd_src 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)
 VFAST fast_src 0 {fast*vdd}
 VSLOW slow_src 0 {(1-fast)*vdd}

@@ -1,0 +1,4 @@
+citrine-flash ramp, fast mode (100 MS/s), 0.1 LSB a conversion
+.param tclk=2.5n fast=1 step=5m
+.include benches/ramp.spice
+.end

@@ -1,0 +1,4 @@
+citrine-flash ramp, slow mode (25 MS/s), 0.05 LSB a conversion
+.param tclk=10n fast=0 step=2.5m
+.include benches/ramp.spice
+.end
