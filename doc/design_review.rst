@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by hand calculation only. The table keeps each
-failing case that held for the plan, the fix that went into the design, and the run that covers it
-with its result. Runs are written as ``sim BENCH CORNER`` for
+The plan was reviewed before any circuit existed, by hand calculation only, and again after the
+first cut was measured. The tables keep each failing case that held, the fix that went into the
+design, and the run that covers it with its result. Runs are written as ``sim BENCH CORNER`` for
 ``signoff sim signoff/citrine.toml BENCH --corner CORNER``; every figure is from the schematic.
 
 First review
@@ -134,6 +134,174 @@ Second review
      - FAST may change only while PD is high; the controller latches it into LEGB at wake.
      - ``sh tests/rtl/run.sh``: "LEGB constant from wake to power-down while FAST toggles"
        passes.
+
+Review of the first cut
+-----------------------
+
+Findings on the first cut of the whole converter at tt ("Design review of the architecture",
+section "Review of the first cut"). Rows that belong to the corner work say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - F1
+     - The kickback bench counted decisions in a fixed staircase and printed its window's edge
+       when the transition lay outside it.
+     - high
+     - The bench ramps the input through a window of -16 to +10 mV around the tap in 0.5 mV
+       steps and stops with an error when the first conversion already decides high or the last
+       still decides low.
+     - @KICK_RUN@. The rerun on the first-cut 2 kOhm ladder, to reproduce the ramp's shift, is
+       not made yet (corner work).
+   * - F2
+     - Ladder kickback twenty times its budget: tap 4 dips about 49 mV when the other plates
+       switch and stage 3 rails the wrong way.
+     - high
+     - 600 Ohm string with 4.4 pF of MIM on every tap and a 5 Ohm reference (3 to 6 Ohm
+       allowed). A linear model of the string with ideally switched plates chose the mix: with
+       3 pF a tap the dip falls from 46 to 3 mV and what is left at LAT is the string's tail of
+       2 to 3 mV, which a stiffer string barely moves. Reviewed independently (next table).
+     - @KICK_RESULT@ Slow mode and the corners are not run yet (``make kickback``, corner work).
+   * - F3
+     - No transistor function row is measured in CI.
+     - high
+     - ``.options xtrtol=2`` (transitions within 0.05 mV of trtol 1 in 0.5 mV steps at tt;
+       xtrtol = 4 and 7 moved them 0.5 and up to 1.3 mV); range 0.525 to 1.275 V with 8
+       conversions of lead-in; 0.1 LSB a conversion in CI with the error printed as a bound
+       (midpoint error plus half the gap), 0.05 LSB from ``make typ`` and ``make corners``.
+     - @RAMP_CI@
+   * - F4
+     - The planted fault reran the wake bench at every corner.
+     - medium
+     - The fault is aimed at a new ladder bench of tap voltages (row ladder_taps, 3 mV, at
+       reference impedances of 3, 5 and 6 Ohm), which runs in seconds.
+     - ``sim ladder C``: 2.49, 2.67 and 2.60 mV at tt, ss_cold and ff_hot; with the fault
+       planted 750 mV at tt.
+   * - F5
+     - Simulator options checked: bypass is off by default.
+     - low
+     - None.
+     - Covered by the simulation accuracy notes below.
+   * - F6
+     - The controller's delays are chosen from vdd alone.
+     - low
+     - Not changed yet: the crossings are not run yet (corner work).
+     - None yet.
+   * - F7
+     - Power rows wait for the routed controller.
+     - low
+     - None now; the flow brings the controller's power.
+     - @POWER@
+   * - F8
+     - The ramp measurement read the input inside the sampling gates' kick, about 30 mV low.
+     - high
+     - The pin is read 0.2 and 0.4 ns before each sampling instant and extrapolated to it.
+     - ``tclsh tests/all.tcl``: a ramp and a tone with a 29.5 mV kick at every edge give the true
+       transitions and codes, and read at the crossing give every transition 29.5 mV low.
+
+Review of the revised reference path
+------------------------------------
+
+Findings on the revised plan ("Design review of the architecture", section "Review of the
+revised reference path and CI plan").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - G1
+     - The string's floor is set by the reference's tracking: a 25 Ohm reference does not follow
+       res_high_po over the corners.
+     - high
+     - The reference is specified at 5 Ohm (3 to 6 Ohm) and the switch is 6.9 Ohm at tt, together
+       under 1/40 of the 600 Ohm string.
+     - ``sim ladder C``: every tap within 2.7 mV of its level at every corner and at both ends of
+       the impedance window.
+   * - G2
+     - A stiffer string alone does not remove the dip.
+     - medium
+     - Tap decoupling of 4.4 pF is the dynamic lever and the string the static one.
+     - Covered by F2.
+   * - G3
+     - The power bench read the down current while the taps still charged.
+     - medium
+     - The down current is read from 140 ns after PD, over ten of the open string's time
+       constants (about 11 ns at tt).
+     - @POWER_DOWN@
+   * - G4
+     - Wake fails once decoupling holds charge across a period, and the wake bench held
+       power-down too briefly.
+     - medium
+     - R_S C_tot is 40 ns, under 100 ns. The wake bench holds power-down for 80 ns between
+       windows.
+     - @WAKE@
+   * - G5
+     - The CI arithmetic does not close.
+     - high
+     - The fast ramp runs whole in CI at 0.1 LSB; the slow ramp is timed and stays cut in CI.
+     - @G5@
+
+Review of the new reference path
+--------------------------------
+
+One reviewer, given only the specification, the plan and the netlists, checked the 600 Ohm string
+with 2.95 pF a tap by hand and with linear RC decks of the string, the tap caps and the plates; no
+transistor netlist was simulated for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - K1
+     - ss_cold, fast mode, taps 4 and 12: the string's tail leaves 3.0 mV at LAT against 3 mV
+       budgeted (2.7 mV at tt, 2.4 mV at ff_hot).
+     - medium
+     - Three MIM squares a tap (4.4 pF) in place of two; the model gives 2.4 mV at ss_cold.
+     - Kickback at ss_cold not run yet (``make kickback``, corner work).
+   * - K2
+     - The kickback bench drove slices 4 and 12 from the same gate, so only 13 gates switched
+       against held open and the bench would have read about 0.4 mV low.
+     - medium
+     - Slices 4 and 12 each have their own CMP gate; only the slice whose transition is searched
+       keeps its gate running when the others are held open.
+     - In benches/kickback.spice; @KICK_RUN@.
+   * - R1
+     - The end segments are trimmed for 5 Ohm, so a stiffer reference is worse: at 1 Ohm the end
+       taps are off by 4.7 mV.
+     - medium
+     - The interface states 3 to 6 Ohm, and the ladder bench checks both ends.
+     - ``sim ladder C``: within 2.7 mV at 3, 5 and 6 Ohm at every corner.
+   * - S1
+     - The 1/40 rule does not by itself hold every tap within 3 mV at ff_hot.
+     - low
+     - The ladder bench reads the tap errors directly at every corner.
+     - ``sim ladder ff_hot``: 2.60 mV.
+   * - P1
+     - The string draws 1.3 mA in both modes, against the plan's 0.3 mW for slow mode.
+     - low
+     - None needed: the power rows count the reference's power, and slow mode keeps its margin.
+     - @POWER@
+   * - W1
+     - At release REFN sinks a surge of about 13 mA peak, and the plan's wake text is stale.
+     - low
+     - The surge is stated in the interface table.
+     - @WAKE@
 
 Simulation accuracy
 -------------------

@@ -32,13 +32,24 @@ Sampler charge still level-dependent in the slice (open)
    makes one wrong decision at 2.5 mV from the tap at 1.25 V. The charge depends on the TRKN and
    TRKP edge rates; a bootstrapped TRKN, which makes it nearly level-independent, is the next fix.
 
-Ladder kickback (open)
-   The fast ramp at tt misses function_typ with 14 gross errors and a worst transition error of
-   1.13 LSB: transitions below mid-scale move down by up to 56 mV and those above move up by as
-   much. With the other fourteen CMP gates closing, transitions 4 and 12 move by -17.5 and +17.5 mV
-   at tt (``sim kickback tt``), against 3 mV budgeted. The plates pull their taps when CMP closes and
-   stage 3 swings the wrong way by up to 0.7 V before the tap recovers. Slower CMP edges, tap
-   decoupling or a shorter swing before the chain are the fixes to try at the corners.
+Ladder kickback
+   The first cut's fast ramp at tt missed function_typ with 14 gross errors and a worst transition
+   error of 1.13 LSB. When CMP closed, the other fourteen input plates (about 115 fF each once
+   stage 1 runs open-loop) pulled their taps toward VIN through the 2 kOhm string, tap 4 dipped
+   about 46 mV and stage 3 railed the wrong way before the tap recovered. About 28 mV of the 56 mV
+   seen at transition 4 was the converter's own, the rest the ramp measurement's (next entry).
+   A linear model of the string with the plates switched by ideal switches showed the two terms:
+   without decoupling a stiff string recovers by LAT but still dips 27 to 39 mV, while decoupling
+   of 3 pF a tap holds the dip near 3 mV and leaves a slow tail of 2 to 3 mV at LAT, set by the
+   string's R C / pi^2. The ladder is now a 600 Ohm string with 2.95 pF of MIM on every tap, fed
+   from a 5 Ohm reference. The kickback bench at tt, fast mode, moves transition 4 by -2.0 mV and
+   transition 12 by +1.5 mV (0.5 mV steps), against 3 mV budgeted.
+
+Kickback bench reported its window's edge
+   The first kickback bench counted low decisions in a fixed staircase of plus and minus 27.5 mV
+   and printed the edge of the window when every decision was high, so it showed 17.5 mV where the
+   shift was larger. The bench now ramps the input through a window and stops with an error when
+   its first conversion already decides high or its last still decides low.
 
 Power-down supply current included the receiver's clock cells
    The first power run showed 8.2 uA in power-down after entry in fast mode and 2.4 uA in slow
@@ -64,6 +75,22 @@ Whole-converter runs about seven times slower than planned
    points through their breakpoints, so the bench clocks are sines squared by kit cells. The
    ramps and tones cannot run at every corner in CI and are run by ``make typ`` and
    ``make corners``.
+
+   Most of the excess is ngspice lowering trtol from 7 to 1 for the whole circuit once an XSPICE
+   device is present. A 24-conversion ramp in 0.5 mV steps across transitions 4 and 12 at tt was
+   run with trtol 1 and with xtrtol = 2, 4 and 7. xtrtol = 7 moved the transitions by 0.9 and
+   1.3 mV and xtrtol = 4 moved transition 4 by 0.5 mV, while xtrtol = 2 stayed within 0.05 mV and
+   saved about a fifth of the time, so the converter decks set xtrtol = 2. Bridge delays of 5 ps
+   and 1 ps put a time point just after every CLK edge. Delays of 100 ps and 50 ps saved 4 % on a
+   10-conversion piece, but a 24-conversion ramp with them stopped on time reversals in the
+   co-simulation, so the delays stay at 5 ps and 1 ps.
+
+Ramp measurement read the input inside the sampling gates' kick
+   As TRKN falls, the fifteen sampling gates kick the input pin about 30 mV low for some 140 ps,
+   and the first ramp measurement read the pin exactly at TRK's falling crossing, so every input
+   was taken about 30 mV low. The measurement now reads the pin 0.2 ns and 0.4 ns before each
+   sampling instant and extrapolates to the instant, and a test case with the kick at every edge
+   gives the true transitions.
 
 Co-simulation stopped by a time reversal
    In CI the wake bench stopped at ss_cold and ff_hot with "time reversal in Icarus Shim VPI" at

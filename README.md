@@ -7,13 +7,15 @@ Every analog block is hand-written SPICE on the SKY130 kit; the controller runs 
 ## Block diagram
 
 ```
- REFP --25R--+                     CLK (4 fs)  RST_N  PD  FAST
+ REFP --5R---+                     CLK (4 fs)  RST_N  PD  FAST
              |                          |        |     |    |
         +----v----+  TAP[15:1]   +------v--------v-----v----v----+
         | ladder  |------------->|   citrine_ctrl (SystemVerilog) |--> CODE[3:0]
-        | 2 kOhm  |     |        | phases, speed, wake, encoder  |--> VALID
-        +----^----+     |        +--+------------------------^---+
- REFN --25R--+          |   TRK CMP P1 P2 P3 LAT LEGB PDN    | D[15:1]
+        | 600 Ohm |     |        | phases, speed, wake, encoder  |--> VALID
+        | 4.4 pF  |     |        +--+------------------------^---+
+        | a tap   |     |           |                        |
+        +----^----+     |           |                        |
+ REFN --5R---+          |   TRK CMP P1 P2 P3 LAT LEGB PDN    | D[15:1]
                         |     | (kit buffers, wire load)      |
  VIN --50R--+---> trk_driver -+-> TRKN TRKP                   |
             |           |     |                               |
@@ -22,27 +24,44 @@ Every analog block is hand-written SPICE on the SKY130 kit; the controller runs 
 
 ## Results
 
-All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). Nothing is drawn or extracted yet, and there is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`.
+All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). Nothing is drawn or extracted yet, and there is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.1 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 5 mV gap.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| function_typ: gross errors, fast ramp | 0 | 14 (missed) | `make typ MODE=fast` (`signoff sim benches/long.toml ramp_fast --corner tt`) |
-| fast_missing_codes | 0 | 0 | same run |
-| fast_transitions: worst transition error | 0.4 LSB | 1.13 LSB (missed) | same run |
-| slow ramp rows | 0.4 LSB | not run | the slow ramp has not been run |
-| offset_sigma, 30 samples | 5 mV | 0.89 mV (mean -1.46 mV) | `make mc` (`sim offset tt --samples 30`) |
-| wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 4 at tt, ss_cold and ff_hot | `sim wake C` |
-| power_fast (analog part only) | 20 mW | 10.25 mW | `sim power tt` |
-| power_slow (analog part only) | 7 mW | 3.61 mW | `sim power tt` |
-| power_down (analog part only) | 2 uA | 0.47 uA (entered during auto-zero), 0.36 uA (during amplification) | `sim power tt` |
-| az_stability: smallest phase margin | 60 deg | 70.3 (tt), 76.6 (ss_cold), 68.5 (ff_hot) | `sim az_loop C` |
-| model_agreement, sndr | 0.15 LSB, 23 dB | not built | |
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| function_typ, function: gross errors, fast ramp | 0 | 0 | 0 | 0 | `sim ramp_fast C` |
+| fast_missing_codes | 0 | 0 | 0 | 0 | same runs |
+| fast_transitions: worst transition error (bound) | 0.4 LSB | 0.111 LSB | 0.108 LSB | 0.080 LSB | same runs |
+| fast_transitions_stretch (printed, gates nothing) | 0.3 LSB | met | met | met | same runs |
+| slow ramp rows | 0.4 LSB | not run whole | not run whole | not run whole | see below |
+| offset_sigma, 30 samples | 5 mV | 0.89 mV (mean -1.46 mV) | | | `make mc` (`sim offset tt --samples 30`), first cut, the slice is unchanged |
+| wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 5 | | | `sim wake tt` |
+| power_fast (analog part only) | 20 mW | 11.0 mW | | | `sim power tt` |
+| power_slow (analog part only) | 7 mW | 4.35 mW | | | `sim power tt` |
+| power_down (analog part only) | 2 uA | 0.42 uA (entered during auto-zero), 0.41 uA (during amplification) | | | `sim power tt` |
+| az_stability: smallest phase margin | 60 deg | 70.3 | 76.6 | 68.5 | `sim az_loop C`, first cut, the amplifier is unchanged |
+| ladder_taps (own row): worst tap error, reference 3 to 6 Ohm | 3 mV | 2.49 mV | 2.67 mV | 2.60 mV | `sim ladder C` |
+| model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
 
-The fast ramp at tt misses its rows. Its transitions, in order from 1 to 15, lie at 0.505, 0.549, 0.596, 0.644, 0.695, 0.754, 0.818, 0.895, 0.975, 1.043, 1.102, 1.156, 1.206, 1.254 and 1.297 V against 0.55 to 1.25 V in 50 mV steps: every transition below mid-scale moves down by up to 56 mV and every one above moves up by as much. This is the pattern of ladder kickback, when the other slices' plates pull their taps as CMP closes (`sim kickback tt` moves transitions 4 and 12 by -17.5 and +17.5 mV), and it is the first thing to fix. The near-Nyquist tone at tt (`make typ`, `signoff sim benches/long.toml tone_fast --corner tt`) gives codes within 2 of the ideal code of the input at each sampling instant.
+The fast ramp's transitions at tt, from 1 to 15, lie at 0.5470, 0.5970, 0.6470, 0.6970, 0.7470, 0.7971, 0.8471, 0.8971, 0.9470, 0.9970, 1.0470, 1.0970, 1.1470, 1.1970 and 1.2470 V, about 3 mV below their ideal points. At ss_cold they sit 2 to 3 mV above their ideal points and at ff_hot 0.7 to 1.5 mV below. Wake and the other rows at ss_cold and ff_hot are measured by CI.
 
-The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The slow ramp is not run whole yet: at 0.1 LSB it takes more than an hour of CPU a corner, so CI cuts it and its rows stay on the pending list. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+## Interface
+
+| pin | dir | use |
+|---|---|---|
+| VIN | in | 0.5 to 1.3 V (LSB = 50 mV); the benches drive it through 50 Ohm |
+| REFP, REFN | in | 1.3 V and 0.5 V with 10 pF of decoupling at each pin. The source impedance must lie between 3 and 6 Ohm, because the string's end segments are trimmed for 5 Ohm and each Ohm off moves the end taps by about 1.3 mV. The string draws 1.34 mA at tt (1.20 mA at ss_cold, 1.51 mA at ff_hot). At each release from power-down REFN sinks the charge of the tap capacitors, about 26 pC (by hand) |
+| CLK | in | 400 MHz (fast) or 100 MHz (slow), four clocks a conversion |
+| RST_N | in | asynchronous reset of the controller, active low |
+| PD | in | 1 puts the converter in power-down at once, with or without CLK |
+| FAST | in | 1 selects 100 MS/s and leg B; read at each release from power-down |
+| CODE[3:0], VALID | out | one code a sample clock; VALID is a one-period strobe |
+| VDD, VSS | | 1.7 to 1.9 V |
+
+The ramp measurement reads the input pin 0.2 ns and 0.4 ns ahead of each sampling instant and extrapolates to the instant, because the fifteen sampling gates kick the pin about 30 mV low for some 140 ps as TRKN falls.
 
 ## Sign-off
 
@@ -62,10 +81,11 @@ make test           # Tcl measurement tests, controller tests, then signoff run
 | `make rtl` | compiles the controller for d_cosim (build/rtl/citrine_ctrl.vvp) |
 | `make typ MODE=fast\|slow` | the ramp and the near-Nyquist tone at tt |
 | `make corners MODE=fast\|slow` | the same benches at tt, ss_cold and ff_hot |
+| `make kickback` | the kickback benches in both modes at every corner |
 | `make mc` | the offset bench on one slice, 30 fixed seeds |
 | `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `signoff run signoff/citrine.toml` |
 
-The whole-converter ramp is long: 100 CPU minutes at tt for 340 conversions on one ngspice thread. CI cannot give it that time at every corner, so in CI the ramp benches stop at their 2-minute budget and their rows stay on the pending list; `make typ` and `make corners` run them whole.
+The whole-converter ramp is long: a fast ramp at 0.1 LSB a conversion takes 27 to 30 CPU minutes on one ngspice thread, so CI runs it at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`). `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
 
 ## Tools
 
@@ -86,7 +106,7 @@ The whole-converter ramp is long: 100 CPU minutes at tt for 340 conversions on o
 |---|---|
 | `cells/` | one subcircuit a file: ladder, trk_driver, sampler, amp, latch (leaves), slice and adc_core (levels above) |
 | `rtl/` | controller and its d_cosim wrapper |
-| `benches/` | ngspice decks; `converter.spice`, `ramp.spice` and `tone.spice` are shared bodies |
+| `benches/` | ngspice decks; `converter.spice`, `ramp.spice`, `tone.spice` and `kickback.spice` are shared bodies, and `long.toml` runs the long benches without the CI time-outs |
 | `scripts/` | Tcl measurements (`ramp.tcl`, `tone.tcl`, `wake.tcl`, `margin.tcl`, shared `codes.tcl`) |
 | `tests/` | tcltest tests with their inputs in `tests/cases/`, controller tests in `tests/rtl/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
