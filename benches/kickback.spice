@@ -174,27 +174,29 @@ foreach case 1 2 3 4
   end
 
   * The input at conversion k's sampling instant, a quarter conversion in, is lo + (k + 0.25) step.
+  * Each result is kept as a string, because every run starts a plot without the last one's vectors.
   let level = vc - 16e-3 + (2 + below - 0.25)*step
+  echo "kickback case $case: transition at $&level V"
   if $case = 1
-    let t4_closing = level
+    set t4_closing = "$&level"
   end
   if $case = 2
-    let t4_open = level
+    set t4_open = "$&level"
   end
   if $case = 3
-    let t12_closing = level
+    set t12_closing = "$&level"
   end
   if $case = 4
-    let t12_open = level
+    set t12_open = "$&level"
   end
 end
 
-let transition_4_v = t4_closing
-let transition_12_v = t12_closing
-let transition_4_open_v = t4_open
-let transition_12_open_v = t12_open
-let shift_t4_mv = (t4_closing - t4_open)*1e3
-let shift_t12_mv = (t12_closing - t12_open)*1e3
+let transition_4_v = $t4_closing
+let transition_12_v = $t12_closing
+let transition_4_open_v = $t4_open
+let transition_12_open_v = $t12_open
+let shift_t4_mv = ($t4_closing - $t4_open)*1e3
+let shift_t12_mv = ($t12_closing - $t12_open)*1e3
 print transition_4_v transition_12_v transition_4_open_v transition_12_open_v shift_t4_mv shift_t12_mv
 rusage time
 .endc
