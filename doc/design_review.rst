@@ -157,7 +157,7 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
      - The bench ramps the input through a window of -16 to +10 mV around the tap in 0.5 mV
        steps and stops with an error when the first conversion already decides high or the last
        still decides low.
-     - @KICK_RUN@. The rerun on the first-cut 2 kOhm ladder, to reproduce the ramp's shift, is
+     - ``make kickback`` at tt, fast mode (``signoff sim benches/long.toml kickback_fast --corner tt``): every window held its transition. The rerun on the first-cut 2 kOhm ladder, to reproduce the ramp's shift, is
        not made yet (corner work).
    * - F2
      - Ladder kickback twenty times its budget: tap 4 dips about 49 mV when the other plates
@@ -167,7 +167,7 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
        allowed). A linear model of the string with ideally switched plates chose the mix: with
        3 pF a tap the dip falls from 46 to 3 mV and what is left at LAT is the string's tail of
        2 to 3 mV, which a stiffer string barely moves. Reviewed independently (next table).
-     - @KICK_RESULT@ Slow mode and the corners are not run yet (``make kickback``, corner work).
+     - ``sim kickback_fast tt`` (through benches/long.toml): transition 4 moves by -1.5 mV and transition 12 by +1.0 mV when the other gates close (0.5 mV steps), against 3 mV budgeted. The fast ramp at tt, ss_cold and ff_hot has no gross error and a worst transition error of 0.111, 0.108 and 0.080 LSB. Slow mode and the corners are not run yet (``make kickback``, corner work).
    * - F3
      - No transistor function row is measured in CI.
      - high
@@ -175,7 +175,7 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
        xtrtol = 4 and 7 moved them 0.5 and up to 1.3 mV); range 0.525 to 1.275 V with 8
        conversions of lead-in; 0.1 LSB a conversion in CI with the error printed as a bound
        (midpoint error plus half the gap), 0.05 LSB from ``make typ`` and ``make corners``.
-     - @RAMP_CI@
+     - The fast ramp at 0.1 LSB takes 27 to 30 CPU minutes a corner (``sim ramp_fast C``, 162 conversions, 5 to 9 runs sharing 8 cores) and runs whole in CI at every corner; function_typ, function, fast_missing_codes and fast_transitions are met at all three. The slow ramp stays cut in CI (see G5).
    * - F4
      - The planted fault reran the wake bench at every corner.
      - medium
@@ -197,7 +197,7 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
      - Power rows wait for the routed controller.
      - low
      - None now; the flow brings the controller's power.
-     - @POWER@
+     - ``sim power tt``: 11.0 mW fast, 4.35 mW slow, 0.42 uA down (analog part, the string's 1.08 mW included); the rows wait for the controller's power.
    * - F8
      - The ramp measurement read the input inside the sampling gates' kick, about 30 mV low.
      - high
@@ -238,19 +238,19 @@ revised reference path and CI plan").
      - medium
      - The down current is read from 140 ns after PD, over ten of the open string's time
        constants (about 11 ns at tt).
-     - @POWER_DOWN@
+     - ``sim power tt``: 0.42 uA after entry during auto-zero, 0.41 uA after entry during amplification, read 140 ns after PD (analog part).
    * - G4
      - Wake fails once decoupling holds charge across a period, and the wake bench held
        power-down too briefly.
      - medium
      - R_S C_tot is 40 ns, under 100 ns. The wake bench holds power-down for 80 ns between
        windows.
-     - @WAKE@
+     - ``sim wake tt``: codes right from the fifth sample clock (4, 5 and 4 for 0.525, 0.925 and 1.275 V); ss_cold and ff_hot are run by CI.
    * - G5
      - The CI arithmetic does not close.
      - high
      - The fast ramp runs whole in CI at 0.1 LSB; the slow ramp is timed and stays cut in CI.
-     - @G5@
+     - Timed with the other cores busy: a fast ramp at 0.1 LSB takes 26.5 CPU minutes at ss_cold (27.8 at tt, 28.4 at ff_hot), and a slow one about 36 CPU minutes at ss_cold (a run that also met the time reversals of too long a bridge delay, so only its time is used). Three slow ramps beside the fast ones would take CI to about 300 CPU minutes, so CI cuts the slow ramp and its rows stay pending; driving the slow array from pulse phases is the next step.
 
 Review of the new reference path
 --------------------------------
@@ -280,7 +280,7 @@ transistor netlist was simulated for this review.
      - medium
      - Slices 4 and 12 each have their own CMP gate; only the slice whose transition is searched
        keeps its gate running when the others are held open.
-     - In benches/kickback.spice; @KICK_RUN@.
+     - In benches/kickback.spice; ``make kickback`` at tt, fast mode (``signoff sim benches/long.toml kickback_fast --corner tt``): every window held its transition.
    * - R1
      - The end segments are trimmed for 5 Ohm, so a stiffer reference is worse: at 1 Ohm the end
        taps are off by 4.7 mV.
@@ -296,12 +296,12 @@ transistor netlist was simulated for this review.
      - The string draws 1.3 mA in both modes, against the plan's 0.3 mW for slow mode.
      - low
      - None needed: the power rows count the reference's power, and slow mode keeps its margin.
-     - @POWER@
+     - ``sim power tt``: 11.0 mW fast, 4.35 mW slow, 0.42 uA down (analog part, the string's 1.08 mW included); the rows wait for the controller's power.
    * - W1
      - At release REFN sinks a surge of about 13 mA peak, and the plan's wake text is stale.
      - low
      - The surge is stated in the interface table.
-     - @WAKE@
+     - ``sim wake tt``: codes right from the fifth sample clock (4, 5 and 4 for 0.525, 0.925 and 1.275 V); ss_cold and ff_hot are run by CI.
 
 Simulation accuracy
 -------------------

@@ -36,14 +36,17 @@ Ladder kickback
    The first cut's fast ramp at tt missed function_typ with 14 gross errors and a worst transition
    error of 1.13 LSB. When CMP closed, the other fourteen input plates (about 115 fF each once
    stage 1 runs open-loop) pulled their taps toward VIN through the 2 kOhm string, tap 4 dipped
-   about 46 mV and stage 3 railed the wrong way before the tap recovered. About 28 mV of the 56 mV
-   seen at transition 4 was the converter's own, the rest the ramp measurement's (next entry).
+   about 49 mV and stage 3 railed the wrong way before the tap recovered. About 28 mV of the 56 mV
+   seen at transition 4 was the converter's own and the rest the ramp measurement's ("Design
+   review of the architecture", section "Review of the first cut", finding F8).
    A linear model of the string with the plates switched by ideal switches showed the two terms:
    without decoupling a stiff string recovers by LAT but still dips 27 to 39 mV, while decoupling
    of 3 pF a tap holds the dip near 3 mV and leaves a slow tail of 2 to 3 mV at LAT, set by the
-   string's R C / pi^2. The ladder is now a 600 Ohm string with 2.95 pF of MIM on every tap, fed
-   from a 5 Ohm reference. The kickback bench at tt, fast mode, moves transition 4 by -2.0 mV and
-   transition 12 by +1.5 mV (0.5 mV steps), against 3 mV budgeted.
+   string's R C / pi^2. The ladder is now a 600 Ohm string with 4.4 pF of MIM on every tap, fed
+   from a 5 Ohm reference (3 pF first, raised after an independent review found 3.0 mV at
+   ss_cold). The kickback bench at tt, fast mode, moves transition 4 by -1.5 mV and transition 12
+   by +1.0 mV (0.5 mV steps), against 3 mV budgeted, and the fast ramp at 0.1 LSB has no gross
+   error at any corner, with a worst transition error of 0.111 LSB.
 
 Kickback bench reported its window's edge
    The first kickback bench counted low decisions in a fixed staircase of plus and minus 27.5 mV
@@ -107,6 +110,11 @@ False operating point in the loop-gain bench
    With LAT high, the latch's metastable state and ngspice's HSPICE compatibility mode gave a
    false operating point (0.73 V of switch overdrive, 18 to 23 dB of loop gain). The bench now
    holds the latch in reset.
+
+Kickback bench lost its results between runs
+   The new kickback bench kept each run's transition in a vector, which the next run's new plot
+   no longer holds, so its last lines failed after 20 minutes. The results are now kept as
+   strings.
 
 Kickback bench read past its end
    The last reading of the kickback bench fell 2 ns past the end of the transient, and the failed

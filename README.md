@@ -44,7 +44,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 
 The fast ramp's transitions at tt, from 1 to 15, lie at 0.5470, 0.5970, 0.6470, 0.6970, 0.7470, 0.7971, 0.8471, 0.8971, 0.9470, 0.9970, 1.0470, 1.0970, 1.1470, 1.1970 and 1.2470 V, about 3 mV below their ideal points. At ss_cold they sit 2 to 3 mV above their ideal points and at ff_hot 0.7 to 1.5 mV below. Wake and the other rows at ss_cold and ff_hot are measured by CI.
 
-The slow ramp is not run whole yet: at 0.1 LSB it takes more than an hour of CPU a corner, so CI cuts it and its rows stay on the pending list. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The slow ramp takes about 36 CPU minutes a corner at 0.1 LSB, which beside the three fast ramps would take CI past its CPU budget, so CI cuts it and its rows stay on the pending list. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
