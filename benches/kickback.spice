@@ -3,8 +3,8 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/slice.spice
 .param vc=0.7 others=1
-.param step=0.5m nconv=54
-.param lo={vc - 16m}
+.param step=0.5m nconv=54 window=16m
+.param lo={vc - window}
 
 * SUPPLY AND REFERENCES
 VDD vdd 0 {vdd}
@@ -127,9 +127,13 @@ CD15 d15 0 30f
 .control
 set num_threads=1
 save v(d4) v(d12)
-let step = 0.5e-3
-let nconv = 54
+let step = $step
+let nconv = $nconv
+let window = $window
 let tslot = $tslot
+alterparam step = $&step
+alterparam nconv = $&nconv
+alterparam window = $&window
 
 * Each run reads conversions 2 to nconv - 1. The first must decide low and the last high, or the
 * transition lies outside the window and the bench stops with an error.
@@ -175,7 +179,7 @@ foreach case 1 2 3 4
 
   * The input at conversion k's sampling instant, a quarter conversion in, is lo + (k + 0.25) step.
   * Each result is kept as a string, because every run starts a plot without the last one's vectors.
-  let level = vc - 16e-3 + (2 + below - 0.25)*step
+  let level = vc - window + (2 + below - 0.25)*step
   echo "kickback case $case: transition at $&level V"
   if $case = 1
     set t4_closing = "$&level"

@@ -245,12 +245,12 @@ revised reference path and CI plan").
      - medium
      - R_S C_tot is 40 ns, under 100 ns. The wake bench holds power-down for 80 ns between
        windows.
-     - ``sim wake tt``: codes right from the fifth sample clock (4, 5 and 4 for 0.525, 0.925 and 1.275 V); ss_cold and ff_hot are run by CI.
+     - ``sim wake C``: codes right from the fifth sample clock at tt and ff_hot and from the sixth at ss_cold, against 8.
    * - G5
      - The CI arithmetic does not close.
      - high
      - The fast ramp runs whole in CI at 0.1 LSB; the slow ramp is timed and stays cut in CI.
-     - Timed with the other cores busy: a fast ramp at 0.1 LSB takes 26.5 CPU minutes at ss_cold (27.8 at tt, 28.4 at ff_hot), and a slow one about 36 CPU minutes at ss_cold (a run that also met the time reversals of too long a bridge delay, so only its time is used). Three slow ramps beside the fast ones would take CI to about 300 CPU minutes, so CI cuts the slow ramp and its rows stay pending; driving the slow array from pulse phases is the next step.
+     - Timed with the other cores busy: a fast ramp at 0.1 LSB takes 26.5 CPU minutes at ss_cold (27.8 at tt, 28.4 at ff_hot), and a slow one about 36 CPU minutes at ss_cold (a run that also met the time reversals of too long a bridge delay, so only its time is used). Three slow ramps beside the fast ones would take CI to about 300 CPU minutes, so CI cuts the slow ramp and its rows stay pending; driving the slow array from pulse phases is the next step. CI on a clean clone, 8 cores, with five other ngspice runs on the machine: 32 minutes of wall time and 155 CPU minutes, SIGNOFF OPEN with function_typ met.
 
 Review of the new reference path
 --------------------------------
@@ -301,7 +301,7 @@ transistor netlist was simulated for this review.
      - At release REFN sinks a surge of about 13 mA peak, and the plan's wake text is stale.
      - low
      - The surge is stated in the interface table.
-     - ``sim wake tt``: codes right from the fifth sample clock (4, 5 and 4 for 0.525, 0.925 and 1.275 V); ss_cold and ff_hot are run by CI.
+     - ``sim wake C``: codes right from the fifth sample clock at tt and ff_hot and from the sixth at ss_cold, against 8.
 
 Simulation accuracy
 -------------------
