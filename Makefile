@@ -38,6 +38,7 @@ kickback:
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
+	$(SIGNOFF) sim $(CONFIG) ladder --corner tt --samples 30
 
 # TESTS
 test-scripts:

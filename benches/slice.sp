@@ -17,7 +17,14 @@ VVIN vin_src 0 pwl(0 0.5525 {4.2*slot} 0.5525 {4.2*slot+50p} 0.5475 {8.2*slot} 0
 + {24.2*slot} 0.9025 {24.2*slot+50p} 1.2525 {28.2*slot} 1.2525 {28.2*slot+50p} 1.2475 {32.2*slot} 1.2475 {32.2*slot+50p} 1.2525)
 VVREF vref_src 0 pwl(0 0.55 {12.2*slot} 0.55 {12.2*slot+50p} 0.9 {24.2*slot} 0.9 {24.2*slot+50p} 1.25)
 RVIN vin_src vin 50
-RVREF vref_src vref 50
+
+* TAP IMPEDANCE
+* VREF comes through the ladder's impedance at mid-scale, the highest of any tap: 150 Ohm of
+* string and 10 Ohm of wire, with the tap's 4.4 pF of decoupling.
+RVREF vref_src vtap 150
+CVREF vtap 0 4.4p
+RWREF vtap vref 10
+CWREF vref 0 6f
 
 * PHASES
 VTRK trk_src 0 pulse({vdd} 0 {slot} 50p 50p {3*slot-50p} {4*slot})

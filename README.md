@@ -40,6 +40,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | power_down (analog part only) | 2 uA | 0.42 uA (entered during auto-zero), 0.41 uA (during amplification) | | | `sim power tt` |
 | az_stability: smallest phase margin | 60 deg | 70.3 | 76.6 | 68.5 | `sim az_loop C` |
 | ladder_taps (own row): worst tap error, reference 3 to 6 Ohm | 3 mV | 2.49 mV | 2.67 mV | 2.60 mV | `sim ladder C` |
+| ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`) |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
 
 The fast ramp's transitions at tt, from 1 to 15, lie at 0.5470, 0.5970, 0.6470, 0.6970, 0.7470, 0.7971, 0.8471, 0.8971, 0.9470, 0.9970, 1.0470, 1.0970, 1.1470, 1.1970 and 1.2470 V, about 3 mV below their ideal points. At ss_cold they sit 2 to 3 mV above their ideal points and at ff_hot 0.7 to 1.5 mV below. CI on a clean clone (8 cores, with five other ngspice runs on the machine) gave the same ramp figures, took 32 minutes of wall time and 155 CPU minutes, and spent 30 to 32 CPU minutes on each fast ramp, 9 to 10 on each wake run, 10 on the power run and about 50 s on each of the 30 offset samples.
@@ -82,7 +83,7 @@ make test           # Tcl measurement tests, controller tests, then signoff run
 | `make typ MODE=fast\|slow` | the ramp and the near-Nyquist tone at tt |
 | `make corners MODE=fast\|slow` | the same benches at tt, ss_cold and ff_hot |
 | `make kickback` | the kickback benches in both modes at every corner |
-| `make mc` | the offset bench on one slice, 30 fixed seeds |
+| `make mc` | the offset bench on one slice and the ladder bench, 30 fixed seeds each |
 | `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `signoff run signoff/citrine.toml` |
 
 The whole-converter ramp is long: a fast ramp at 0.1 LSB a conversion takes 27 to 30 CPU minutes on one ngspice thread, so CI runs it at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`). `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
