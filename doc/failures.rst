@@ -31,6 +31,9 @@ Sampler charge still level-dependent in the slice (open)
    0.55, 0.9 and 1.25 V in fast mode at tt, against 3 mV budgeted for this term, so the slice bench
    makes one wrong decision at 2.5 mV from the tap at 1.25 V. The charge depends on the TRKN and
    TRKP edge rates; a bootstrapped TRKN, which makes it nearly level-independent, is the next fix.
+   Fed through the mid-scale tap's impedance (150 Ohm with 4.4 pF) in place of 50 Ohm, the slice
+   bench still makes that one wrong decision (``sim slice tt``), and the fast ramp puts
+   transition 15 at 1.2470 V at tt.
 
 Ladder kickback
    The first cut's fast ramp at tt missed function_typ with 14 gross errors and a worst transition
@@ -52,7 +55,12 @@ Kickback bench reported its window's edge
    The first kickback bench counted low decisions in a fixed staircase of plus and minus 27.5 mV
    and printed the edge of the window when every decision was high, so it showed 17.5 mV where the
    shift was larger. The bench now ramps the input through a window and stops with an error when
-   its first conversion already decides high or its last still decides low.
+   its first conversion already decides high or its last still decides low. Rerun on the first-cut
+   ladder (2 kOhm, 25 Ohm reference, no tap decoupling) with a window from 40 mV below the tap in
+   1 mV steps, it put transition 4 at 0.6738 V with the other gates closing against 0.6978 V with
+   them held open, a shift of 24 mV, close to the 28 mV that the fast ramp showed. Transition 12
+   then lay above its 16 mV window, and the bench stopped with that error (``signoff sim
+   benches/long.toml kickback_fast --corner tt`` on a copy with the first-cut ladder).
 
 Power-down supply current included the receiver's clock cells
    The first power run showed 8.2 uA in power-down after entry in fast mode and 2.4 uA in slow
