@@ -157,8 +157,9 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
      - The bench ramps the input through a window of -16 to +10 mV around the tap in 0.5 mV
        steps and stops with an error when the first conversion already decides high or the last
        still decides low.
-     - ``make kickback`` at tt, fast mode (``signoff sim benches/long.toml kickback_fast --corner tt``): every window held its transition. The rerun on the first-cut 2 kOhm ladder, to reproduce the ramp's shift, is
-       not made yet (corner work).
+     - ``make kickback`` at tt, fast mode (``signoff sim benches/long.toml kickback_fast --corner tt``): every window held its transition. On a copy with the first-cut 2 kOhm ladder and a 40 mV window it gives a 24 mV
+       shift at transition 4, near the ramp's 28 mV, and stops with an error on transition 12,
+       which lies above its window.
    * - F2
      - Ladder kickback twenty times its budget: tap 4 dips about 49 mV when the other plates
        switch and stage 3 rails the wrong way.
