@@ -24,8 +24,8 @@ CW_VIN vin_arr 0 20f
 
 * PHASES
 * Slots from pulse sources with 50 ps edges, one kit buffer a phase as in the array.
-* CMP reaches slice 4, slice 12 and the other 13 slices through three kit gates. With others = 0
-* every slice but the one whose transition is searched holds its reference gate open.
+* CMP reaches slice 4, slice 12, the other 13 slices and the gate driver through four kit gates.
+* With others = 0 every slice but the one whose transition is searched holds its reference gate open.
 VTRK trk_src 0 PULSE({vdd} 0 {slot} 50p 50p {3*slot-50p} {4*slot})
 VP1 p1_src 0 PULSE({vdd} 0 {slot} 50p 50p {3*slot-50p} {4*slot})
 VP2 p2_src 0 PULSE({vdd} 0 {2*slot} 50p 50p {2*slot-50p} {4*slot})
@@ -56,7 +56,8 @@ XGOTHER cmp_src other_en 0 0 vdd vdd cmp_other_in sky130_fd_sc_hd__and2_1
 XD4 cmp4_in cmp4 vdd phase_drive
 XD12 cmp12_in cmp12 vdd phase_drive
 XDOTHER cmp_other_in cmp_other vdd phase_drive
-XDDRV cmp_src cmp_drv vdd phase_drive
+XGDRV cmp_src vdd 0 0 vdd vdd cmp_drv_in sky130_fd_sc_hd__and2_1
+XDDRV cmp_drv_in cmp_drv vdd phase_drive
 
 * LADDER, DRIVER AND SLICES
 XLADDER refp refn pdn_arr tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd 0 ladder
