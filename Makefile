@@ -6,7 +6,7 @@ MODE    ?= fast
 CORNERS := tt ss_cold ff_hot
 BUILD   := build
 
-.PHONY: all rtl typ corners kickback mc test test-scripts test-rtl signoff clean
+.PHONY: all rtl typ corners kickback mc sweep layout test test-scripts test-rtl signoff clean
 
 all: rtl
 
@@ -39,6 +39,23 @@ kickback:
 mc:
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
 	$(SIGNOFF) sim $(CONFIG) ladder --corner tt --samples 30
+
+# AMPLIFIER SIZING
+sweep:
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) sweep --corner $$corner || exit 1; \
+	done
+	tclsh scripts/sweep.tcl -choose doc/sweep
+
+# DRAWN SLICE
+# The generators write their cells into the working folder.
+layout:
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $(CURDIR)/layout/slice.tcl < /dev/null > draw.log 2>&1
+	grep "^slice:" $(BUILD)/layout/draw.log
+	cd $(BUILD)/layout && sh $(CURDIR)/layout/check.sh
 
 # TESTS
 test-scripts:

@@ -47,6 +47,14 @@ The fast ramp's transitions at tt, from 1 to 15, lie at 0.5470, 0.5970, 0.6470, 
 
 The slow ramp takes about 36 CPU minutes a corner at 0.1 LSB, which beside the three fast ramps would take CI past its CPU budget, so CI cuts it and its rows stay on the pending list. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
+### Amplifier sizing
+
+`make sweep` runs one amplifier stage with its real load (the next stage's 50 fF MIM and gate) at constant current over m = 0.8 to 3 and L = 0.25, 0.35 and 0.5 um at every corner. At L = 0.35 um every m from 1.2 to 2.5 scores within 5 % on the spread of A1 and Td over the corners, so the sweep gives no reason to move the present m = 1.8. L = 0.25 um loses the feedback switch's 0.15 V of overdrive at ss_cold, and L = 0.5 um loses the chain gain at ff_hot. For the present stage it gives V1 of 0.648, 0.606 and 0.697 V, A1 of 51, 54 and 40, and a switch overdrive of 0.31, 0.19 and 0.44 V at tt, ss_cold and ff_hot (schematic, `make sweep`). Against the paper's T_pd(N) the optimum is N = 5, and N = 3 is 12 % slower, on the broad minimum.
+
+### Drawn slice
+
+A first cut of the comparator slice is drawn in Magic from the kit's device generators (`make layout`): 292 by 32 um, 0 errors in Magic's full DRC and in the kit's KLayout deck, and netgen LVS matches the schematic (117 devices, 70 nets, after shorted edge dummies are dropped). It is not yet extracted into the converter benches. The layout is shown in `doc/slice_layout.png`.
+
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Interface
@@ -84,6 +92,8 @@ make test           # Tcl measurement tests, controller tests, then signoff run
 | `make corners MODE=fast\|slow` | the same benches at tt, ss_cold and ff_hot |
 | `make kickback` | the kickback benches in both modes at every corner |
 | `make mc` | the offset bench on one slice and the ladder bench, 30 fixed seeds each |
+| `make sweep` | the amplifier stage's sweep of V1, A1, Av and Td against m and L at every corner, written to `doc/sweep/CORNER.csv`, and the choice of m and L |
+| `make layout` | draws the comparator slice in Magic (`layout/slice.tcl`), checks it with Magic DRC, the kit's KLayout deck and netgen LVS |
 | `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `signoff run signoff/citrine.toml` |
 
 The whole-converter ramp is long: a fast ramp at 0.1 LSB a conversion takes 27 to 30 CPU minutes on one ngspice thread, so CI runs it at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`). `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
@@ -111,4 +121,5 @@ The whole-converter ramp is long: a fast ramp at 0.1 LSB a conversion takes 27 t
 | `scripts/` | Tcl measurements (`ramp.tcl`, `tone.tcl`, `wake.tcl`, `margin.tcl`, shared `codes.tcl`) |
 | `tests/` | tcltest tests with their inputs in `tests/cases/`, controller tests in `tests/rtl/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review table and design failures |
+| `layout/` | the slice's Magic script, its DRC and LVS script and the picture script |
+| `doc/` | design review table, design failures, crossing runs, the sweep's CSVs (written by `scripts/sweep.tcl`) and the slice's picture |
