@@ -49,7 +49,7 @@ The slow ramp takes about 36 CPU minutes a corner at 0.1 LSB, which beside the t
 
 ### Amplifier sizing
 
-`make sweep` runs one amplifier stage with its real load (the next stage's 50 fF MIM and gate) at constant current over m = 0.8 to 3 and L = 0.25, 0.35 and 0.5 um at every corner. At L = 0.35 um every m from 1.2 to 2.5 scores within 5 % on the spread of A1 and Td over the corners, so the sweep gives no reason to move the present m = 1.8. L = 0.25 um loses the feedback switch's 0.15 V of overdrive at ss_cold, and L = 0.5 um loses the chain gain at ff_hot. For the present stage it gives V1 of 0.648, 0.606 and 0.697 V, A1 of 51, 54 and 40, and a switch overdrive of 0.31, 0.19 and 0.44 V at tt, ss_cold and ff_hot (schematic, `make sweep`). Against the paper's T_pd(N) the optimum is N = 5, and N = 3 is 12 % slower, on the broad minimum.
+`make sweep` runs one amplifier stage with its real load (the next stage's 50 fF MIM and gate) at constant current over m = 0.8 to 3 and L = 0.25, 0.35 and 0.5 um at every corner. At L = 0.35 um every m from 1.2 to 2.5 scores within 5 % on the spread of A1 and Td over the corners, so the sweep gives no reason to move the present m = 1.8. L = 0.25 um loses the feedback switch's 0.15 V of overdrive at ss_cold, and L = 0.5 um keeps too little chain gain at ff_hot for m of 1.6 and more. For the present stage it gives V1 of 0.648, 0.606 and 0.697 V, A1 of 51, 54 and 40, and a switch overdrive of 0.31, 0.19 and 0.44 V at tt, ss_cold and ff_hot (schematic, `make sweep`). Against the paper's T_pd(N) the optimum is N = 5, and N = 3 is 12 % slower, on the broad minimum.
 
 ### Drawn slice
 
