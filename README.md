@@ -32,7 +32,8 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | fast_missing_codes | 0 | 0 | 0 | 0 | same runs |
 | fast_transitions: worst transition error (bound) | 0.4 LSB | 0.111 LSB | 0.108 LSB | 0.080 LSB | same runs |
 | fast_transitions_stretch (printed, gates nothing) | 0.3 LSB | met | met | met | same runs |
-| slow ramp rows | 0.4 LSB | not run whole | not run whole | not run whole | see below |
+| slow_missing_codes (outside CI) | 0 | 0 | 0 | 0 | `signoff sim benches/long.toml ramp_slow --corner C` |
+| slow_transitions (outside CI): worst transition error (bound) | 0.4 LSB | 0.142 LSB | 0.132 LSB | 0.130 LSB | same runs |
 | offset_sigma, 30 samples | 5 mV | 0.89 mV (mean -1.46 mV) | | | `make mc` (`sim offset tt --samples 30`), first cut, the slice is unchanged |
 | wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 5 | 6 | 5 | `sim wake C` |
 | power_fast (analog part only) | 20 mW | 11.0 mW | | | `sim power tt` |
@@ -45,7 +46,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 
 The fast ramp's transitions at tt, from 1 to 15, lie at 0.5470, 0.5970, 0.6470, 0.6970, 0.7470, 0.7971, 0.8471, 0.8971, 0.9470, 0.9970, 1.0470, 1.0970, 1.1470, 1.1970 and 1.2470 V, about 3 mV below their ideal points. At ss_cold they sit 2 to 3 mV above their ideal points and at ff_hot 0.7 to 1.5 mV below. CI on a clean clone (8 cores, with five other ngspice runs on the machine) gave the same ramp figures, took 32 minutes of wall time and 155 CPU minutes, and spent 30 to 32 CPU minutes on each fast ramp, 9 to 10 on each wake run, 10 on the power run and about 50 s on each of the 30 offset samples.
 
-The slow ramp takes about 36 CPU minutes a corner at 0.1 LSB, which beside the three fast ramps would take CI past its CPU budget, so CI cuts it and its rows stay on the pending list. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The slow ramp meets its rows at every corner, but it takes 38 to 39 CPU minutes a corner at 0.1 LSB (`signoff sim benches/long.toml ramp_slow --corner C`), which beside the three fast ramps would take CI to about 270 CPU minutes. CI cuts it, so its rows stay on the pending list. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
 ### Amplifier sizing
 
