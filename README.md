@@ -24,7 +24,7 @@ Every analog block is hand-written SPICE on the SKY130 kit; the controller runs 
 
 ## Results
 
-All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). Nothing is drawn or extracted yet, and there is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.1 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 5 mV gap.
+All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). The slice is drawn but not yet extracted into the benches, and there is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.1 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 5 mV gap.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | fast_transitions_stretch (printed, gates nothing) | 0.3 LSB | met | met | met | same runs |
 | slow_missing_codes (outside CI) | 0 | 0 | 0 | 0 | `signoff sim benches/long.toml ramp_slow --corner C` |
 | slow_transitions (outside CI): worst transition error (bound) | 0.4 LSB | 0.142 LSB | 0.132 LSB | 0.130 LSB | same runs |
-| offset_sigma, 30 samples | 5 mV | 0.89 mV (mean -1.46 mV) | | | `make mc` (`sim offset tt --samples 30`), first cut, the slice is unchanged |
+| offset_sigma, 30 samples | 5 mV | 0.89 mV (mean -1.46 mV) | | | `make mc` (`sim offset tt --samples 30`) |
 | wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 5 | 6 | 5 | `sim wake C` |
 | power_fast (analog part only) | 20 mW | 11.0 mW | | | `sim power tt` |
 | power_slow (analog part only) | 7 mW | 4.35 mW | | | `sim power tt` |
