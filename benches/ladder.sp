@@ -3,7 +3,7 @@ citrine-flash ladder: tap voltages running and in power-down
 
 * SUPPLY AND REFERENCES
 * The receiver's reference has 10 pF of decoupling at each pin, and its source impedance may lie
-* anywhere from 3 to 6 Ohm. The end segments are trimmed for 5 Ohm.
+* anywhere from 3.5 to 5.5 Ohm. The end segments are trimmed for 5 Ohm.
 VDD vdd 0 {vdd}
 VREFP refp_src 0 1.3
 RREFP refp_src refp {rref}
@@ -21,8 +21,9 @@ set num_threads=1
 
 * RUNNING
 * Each tap against its ideal level 0.5 V + k LSB, at both ends of the reference impedance and at 5 Ohm
-foreach impedance 3 6 5
-  alterparam rref = $impedance
+foreach tenths 35 55 50
+  let rref = $tenths/10
+  alterparam rref = $&rref
   reset
   op
   let worst = 0
@@ -34,7 +35,7 @@ foreach impedance 3 6 5
     end
     let k = k + 1
   end
-  set error_$impedance = "$&worst"
+  set error_$tenths = "$&worst"
 end
 let string = -i(vrefp)
 set string = "$&string"
@@ -45,11 +46,11 @@ reset
 op
 let down_string_pa = -i(vrefp)*1e12
 let down_tap1_v = v(tap1)
-let tap_error_3ohm_mv = $error_3*1e3
-let tap_error_5ohm_mv = $error_5*1e3
-let tap_error_6ohm_mv = $error_6*1e3
-let tap_error_mv = max(tap_error_3ohm_mv, max(tap_error_5ohm_mv, tap_error_6ohm_mv))
+let tap_error_low_mv = $error_35*1e3
+let tap_error_nominal_mv = $error_50*1e3
+let tap_error_high_mv = $error_55*1e3
+let tap_error_mv = max(tap_error_low_mv, max(tap_error_nominal_mv, tap_error_high_mv))
 let string_ua = $string*1e6
-print tap_error_mv tap_error_3ohm_mv tap_error_5ohm_mv tap_error_6ohm_mv string_ua down_string_pa down_tap1_v
+print tap_error_mv tap_error_low_mv tap_error_nominal_mv tap_error_high_mv string_ua down_string_pa down_tap1_v
 .endc
 .end

@@ -8,18 +8,18 @@
 * segments are trimmed for.
 
 * POWER-DOWN SWITCH
-* nMOS at the REFN end, where it sees 1.3 V of VGS. With the 5 Ohm reference it stays under 1/40
-* of the string, because neither tracks res_high_po over the corners.
-XMSW BOT PDN REFN VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=9.28 ps=19.86 $ 6.9 Ohm at tt
+* nMOS at the REFN end, where it sees VDD - 0.5 V of VGS. Neither it nor the reference tracks
+* res_high_po, and its resistance follows the supply, so it is made wide enough that its spread
+* over process, supply and temperature stays under 1 Ohm of the 37.5 Ohm bottom segment.
+XMSW BOT PDN REFN VSS sky130_fd_pr__nfet_01v8_lvt w=640 l=0.15 nf=128 ad=92.8 as=94.25 pd=37.12 ps=48.14 $ 1.7 Ohm at tt
 
 * BOTTOM SEGMENT
-* 37.5 Ohm less the reference and the switch, in pieces close to the inner ones in length
-XRB1 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
-XRB2 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
-XRB3 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
-XRB4 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
-XRB5 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
-XRB6 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, six in parallel
+* 37.5 Ohm less the 5 Ohm reference and the switch, in pieces close to the inner ones in length
+XRB1 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, five in parallel
+XRB2 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, five in parallel
+XRB3 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, five in parallel
+XRB4 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, five in parallel
+XRB5 BOT TAP1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.43 $ 154 Ohm, five in parallel
 
 * INNER SEGMENTS
 * 37.5 Ohm each, four 150 Ohm pieces in parallel

@@ -181,9 +181,9 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
      - The planted fault reran the wake bench at every corner.
      - medium
      - The fault is aimed at a new ladder bench of tap voltages (row ladder_taps, 3 mV, at
-       reference impedances of 3, 5 and 6 Ohm), which runs in seconds.
-     - ``sim ladder C``: 2.49, 2.67 and 2.60 mV at tt, ss_cold and ff_hot; with the fault
-       planted 750 mV at tt.
+       reference impedances of 3.5, 5 and 5.5 Ohm), which runs in seconds.
+     - ``sim ladder C``: 2.01, 2.71 and 2.13 mV at tt, ss_cold and ff_hot; with the fault
+       planted (first switch) 750 mV at tt.
    * - F5
      - Simulator options checked: bypass is off by default.
      - low
@@ -192,8 +192,10 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
    * - F6
      - The controller's delays are chosen from vdd alone.
      - low
-     - Not changed yet: the crossings are not run yet (corner work).
-     - None yet.
+     - Not changed yet. At the crossings the controller deck took the ss_cold delays for ff
+       devices at 1.7 V and the ff_hot delays for ss devices at 1.9 V.
+     - The crossing runs of the controller bench still gave no phase or code error
+       (``doc/crossings.rst``).
    * - F7
      - Power rows wait for the routed controller.
      - low
@@ -225,10 +227,10 @@ revised reference path and CI plan").
      - The string's floor is set by the reference's tracking: a 25 Ohm reference does not follow
        res_high_po over the corners.
      - high
-     - The reference is specified at 5 Ohm (3 to 6 Ohm) and the switch is 6.9 Ohm at tt, together
-       under 1/40 of the 600 Ohm string.
-     - ``sim ladder C``: every tap within 2.7 mV of its level at every corner and at both ends of
-       the impedance window.
+     - The reference is specified at 5 Ohm (3.5 to 5.5 Ohm) and the switch is 1.7 Ohm at tt,
+       together well under 1/40 of the 600 Ohm string.
+     - ``sim ladder C``: every tap within 2.71 mV of its level at every corner, at both ends of
+       the impedance window and of the supply; within 2.75 mV at the crossings.
    * - G2
      - A stiffer string alone does not remove the dip.
      - medium
@@ -286,13 +288,15 @@ transistor netlist was simulated for this review.
      - The end segments are trimmed for 5 Ohm, so a stiffer reference is worse: at 1 Ohm the end
        taps are off by 4.7 mV.
      - medium
-     - The interface states 3 to 6 Ohm, and the ladder bench checks both ends.
-     - ``sim ladder C``: within 2.7 mV at 3, 5 and 6 Ohm at every corner.
+     - The interface states 3.5 to 5.5 Ohm, and the ladder bench checks both ends.
+     - ``sim ladder C``: within 2.71 mV at 3.5, 5 and 5.5 Ohm at every corner.
    * - S1
      - The 1/40 rule does not by itself hold every tap within 3 mV at ff_hot.
      - low
-     - The ladder bench reads the tap errors directly at every corner.
-     - ``sim ladder ff_hot``: 2.60 mV.
+     - The ladder bench reads the tap errors directly at every corner and at both supplies. The
+       crossings then showed the switch's spread to be the larger term, so the switch is now
+       1.7 Ohm.
+     - ``sim ladder C``: 2.01, 2.71 and 2.13 mV; 2.13 to 2.75 mV at the crossings.
    * - P1
      - The string draws 1.3 mA in both modes, against the plan's 0.3 mW for slow mode.
      - low

@@ -62,6 +62,14 @@ Kickback bench reported its window's edge
    then lay above its 16 mV window, and the bench stopped with that error (``signoff sim
    benches/long.toml kickback_fast --corner tt`` on a copy with the first-cut ladder).
 
+Ladder trim missed at the crossings
+   Run at the crossings of the ranges, the ladder bench put tap 1 4.6 to 5.3 mV off against 3 mV.
+   The bottom segment was trimmed for a 6.9 Ohm power-down switch, whose resistance follows the
+   supply and the device corner while the string follows res, so the corners that pair slow
+   devices with high res hid it. The switch is now 640 um wide (1.7 Ohm at tt), and the reference
+   impedance allowed at each pin is 3.5 to 5.5 Ohm in place of 3 to 6 Ohm. Every tap is now within
+   2.75 mV at the three corners and four crossings, and the ladder row runs at 1.7 and 1.9 V.
+
 Power-down supply current included the receiver's clock cells
    The first power run showed 8.2 uA in power-down after entry in fast mode and 2.4 uA in slow
    mode. The difference was the bench's own clock mux, which kept toggling at the clock rate on

@@ -40,8 +40,8 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | power_slow (analog part only) | 7 mW | 4.35 mW | | | `sim power tt` |
 | power_down (analog part only) | 2 uA | 0.42 uA (entered during auto-zero), 0.41 uA (during amplification) | | | `sim power tt` |
 | az_stability: smallest phase margin | 60 deg | 70.3 | 76.6 | 68.5 | `sim az_loop C` |
-| ladder_taps (own row): worst tap error, reference 3 to 6 Ohm | 3 mV | 2.49 mV | 2.67 mV | 2.60 mV | `sim ladder C` |
-| ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`) |
+| ladder_taps (own row): worst tap error, reference 3.5 to 5.5 Ohm, supply 1.7 and 1.9 V | 3 mV | 2.01 mV | 2.71 mV | 2.13 mV | `sim ladder C` |
+| ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`), run with the first switch (6.9 Ohm) and a 3 to 6 Ohm window |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
 
 The fast ramp's transitions at tt, from 1 to 15, lie at 0.5470, 0.5970, 0.6470, 0.6970, 0.7470, 0.7971, 0.8471, 0.8971, 0.9470, 0.9970, 1.0470, 1.0970, 1.1470, 1.1970 and 1.2470 V, about 3 mV below their ideal points. At ss_cold they sit 2 to 3 mV above their ideal points and at ff_hot 0.7 to 1.5 mV below. CI on a clean clone (8 cores, with five other ngspice runs on the machine) gave the same ramp figures, took 32 minutes of wall time and 155 CPU minutes, and spent 30 to 32 CPU minutes on each fast ramp, 9 to 10 on each wake run, 10 on the power run and about 50 s on each of the 30 offset samples.
@@ -56,6 +56,10 @@ The slow ramp meets its rows at every corner, but it takes 38 to 39 CPU minutes 
 
 A first cut of the comparator slice is drawn in Magic from the kit's device generators (`make layout`): 292 by 32 um, 0 errors in Magic's full DRC and in the kit's KLayout deck, and netgen LVS matches the schematic (117 devices, 70 nets, after shorted edge dummies are dropped). It is not yet extracted into the converter benches. The layout is shown in `doc/slice_layout.png`.
 
+### Crossings
+
+The short benches were run once at four crossings of the ranges (`doc/crossings.rst`). The ladder first missed its 3 mV there (4.6 to 5.3 mV), because its 6.9 Ohm power-down switch moves with supply and process while the string moves with res. The switch is now 1.7 Ohm and the reference window 3.5 to 5.5 Ohm, which puts every tap within 2.75 mV at all seven corners and crossings (`signoff sim benches/crossings.toml ladder --corner C`), and the ladder row now runs at both ends of the supply. The slice bench's wrong decisions at the crossings are those it makes at the corners too (the open sampler-charge failure).
+
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Interface
@@ -63,7 +67,7 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 | pin | dir | use |
 |---|---|---|
 | VIN | in | 0.5 to 1.3 V (LSB = 50 mV); the benches drive it through 50 Ohm |
-| REFP, REFN | in | 1.3 V and 0.5 V with 10 pF of decoupling at each pin. The source impedance must lie between 3 and 6 Ohm, because the string's end segments are trimmed for 5 Ohm and each Ohm off moves the end taps by about 1.3 mV. The string draws 1.34 mA at tt (1.20 mA at ss_cold, 1.51 mA at ff_hot). At each release from power-down REFN sinks the charge of the tap capacitors, about 26 pC (by hand) |
+| REFP, REFN | in | 1.3 V and 0.5 V with 10 pF of decoupling at each pin. The source impedance must lie between 3.5 and 5.5 Ohm, because the string's end segments are trimmed for 5 Ohm and each Ohm off moves the end taps by about 1.3 mV. The string draws 1.34 mA at tt (1.20 mA at ss_cold, 1.51 mA at ff_hot). At each release from power-down REFN sinks the charge of the tap capacitors, about 26 pC (by hand) |
 | CLK | in | 400 MHz (fast) or 100 MHz (slow), four clocks a conversion |
 | RST_N | in | asynchronous reset of the controller, active low |
 | PD | in | 1 puts the converter in power-down at once, with or without CLK |
