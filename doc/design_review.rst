@@ -168,7 +168,7 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
        allowed). A linear model of the string with ideally switched plates chose the mix: with
        3 pF a tap the dip falls from 46 to 3 mV and what is left at LAT is the string's tail of
        2 to 3 mV, which a stiffer string barely moves. Reviewed independently (next table).
-     - ``sim kickback_fast tt`` (through benches/long.toml): transition 4 moves by -1.5 mV and transition 12 by +1.0 mV when the other gates close (0.5 mV steps), against 3 mV budgeted. The fast ramp at tt, ss_cold and ff_hot has no gross error and a worst transition error of 0.111, 0.108 and 0.080 LSB. Slow mode and the corners are not run yet (``make kickback``, corner work).
+     - ``signoff sim benches/long.toml kickback_fast --corner C`` (0.5 mV steps, with the first 6.9 Ohm switch): transition 4 moves by -1.5, -0.5 and -2.5 mV and transition 12 by +1.0, +1.5 and +1.0 mV at tt, ss_cold and ff_hot when the other gates close, against 3 mV budgeted; in slow mode at tt by -1.0 and +1.0 mV. The fast ramp at tt, ss_cold and ff_hot has no gross error and a worst transition error of 0.111, 0.108 and 0.080 LSB. @SLOWKICK@
    * - F3
      - No transistor function row is measured in CI.
      - high
@@ -276,7 +276,8 @@ transistor netlist was simulated for this review.
        budgeted (2.7 mV at tt, 2.4 mV at ff_hot).
      - medium
      - Three MIM squares a tap (4.4 pF) in place of two; the model gives 2.4 mV at ss_cold.
-     - Kickback at ss_cold not run yet (``make kickback``, corner work).
+     - ``signoff sim benches/long.toml kickback_fast --corner ss_cold``: -0.5 mV at transition 4
+       and +1.5 mV at transition 12.
    * - K2
      - The kickback bench drove slices 4 and 12 from the same gate, so only 13 gates switched
        against held open and the bench would have read about 0.4 mV low.

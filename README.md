@@ -113,6 +113,7 @@ The whole-converter ramp is long: a fast ramp at 0.1 LSB a conversion takes 27 t
 | Yosys (read_slang) | synthesis check of the controller |
 | tclsh 8.6 with tcllib and tcltest | measurements and their tests |
 | SKY130 kit under `$PDK_ROOT` (sky130A) | devices and `sky130_fd_sc_hd` cells |
+| Magic 8.3, netgen 1.5, KLayout 0.30 | `make layout`: drawing, DRC, extraction and LVS of the slice, and its picture |
 
 `.ci/run` installs make, Tcl and tcllib from Debian and checks that the machine's own tools are there.
 
