@@ -18,16 +18,27 @@ $(BUILD)/rtl/citrine_ctrl.vvp: rtl/citrine_ctrl.sv rtl/citrine_ctrl_cosim.sv
 	iverilog -g2012 -o $@ -s citrine_ctrl_cosim rtl/citrine_ctrl_cosim.sv rtl/citrine_ctrl.sv
 
 # TRANSISTOR RUNS
-# The ramps run at 0.05 LSB a conversion here, against 0.1 LSB in CI.
+# The ramps run at 0.05 LSB a conversion here, against 0.1 LSB in CI. Every bench runs even when
+# an earlier one misses a row (model_agreement has no model yet), and the target fails at the end.
+RUNS := $(BUILD)/signoff/citrine.sim
+
 typ: rtl
-	$(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner tt -D resolution=fine
-	$(SIGNOFF) sim $(LONG) tone_$(MODE) --corner tt
+	status=0; \
+	$(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner tt -D resolution=fine || status=1; \
+	grep '^codes' $(RUNS).ramp_$(MODE)/spec/ramp_$(MODE)/tt/post.log || status=1; \
+	$(SIGNOFF) sim $(LONG) tone_$(MODE) --corner tt || status=1; \
+	grep '^codes' $(RUNS).tone_$(MODE)/spec/tone_$(MODE)/tt/post.log || status=1; \
+	exit $$status
 
 corners: rtl
+	status=0; \
 	for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner $$corner -D resolution=fine || exit 1; \
-	  $(SIGNOFF) sim $(LONG) tone_$(MODE) --corner $$corner || exit 1; \
-	done
+	  $(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner $$corner -D resolution=fine || status=1; \
+	  grep '^codes' $(RUNS).ramp_$(MODE)/spec/ramp_$(MODE)/$$corner/post.log || status=1; \
+	  $(SIGNOFF) sim $(LONG) tone_$(MODE) --corner $$corner || status=1; \
+	  grep '^codes' $(RUNS).tone_$(MODE)/spec/tone_$(MODE)/$$corner/post.log || status=1; \
+	done; \
+	exit $$status
 
 kickback:
 	for corner in $(CORNERS); do \
