@@ -168,7 +168,7 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
        allowed). A linear model of the string with ideally switched plates chose the mix: with
        3 pF a tap the dip falls from 46 to 3 mV and what is left at LAT is the string's tail of
        2 to 3 mV, which a stiffer string barely moves. Reviewed independently (next table).
-     - ``signoff sim benches/long.toml kickback_fast --corner C`` (0.5 mV steps, with the first 6.9 Ohm switch): transition 4 moves by -1.5, -0.5 and -2.5 mV and transition 12 by +1.0, +1.5 and +1.0 mV at tt, ss_cold and ff_hot when the other gates close, against 3 mV budgeted; in slow mode at tt by -1.0 and +1.0 mV. The fast ramp at tt, ss_cold and ff_hot has no gross error and a worst transition error of 0.111, 0.108 and 0.080 LSB. @SLOWKICK@
+     - ``signoff sim benches/long.toml kickback_fast --corner C`` (0.5 mV steps, with the first 6.9 Ohm switch): transition 4 moves by -1.5, -0.5 and -2.5 mV and transition 12 by +1.0, +1.5 and +1.0 mV at tt, ss_cold and ff_hot when the other gates close, against 3 mV budgeted; in slow mode (``kickback_slow``) by -1.0, -1.5 and -1.0 mV and +1.0, +1.5 and +0.5 mV. The fast ramp at tt, ss_cold and ff_hot has no gross error and a worst transition error of 0.111, 0.108 and 0.080 LSB.
    * - F3
      - No transistor function row is measured in CI.
      - high
@@ -207,6 +207,8 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
      - The pin is read 0.2 and 0.4 ns before each sampling instant and extrapolated to it.
      - ``tclsh tests/all.tcl``: a ramp and a tone with a 29.5 mV kick at every edge give the true
        transitions and codes, and read at the crossing give every transition 29.5 mV low.
+       ``make typ`` rerun with the fixed reading (0.05 LSB, tt): no gross error, worst transition
+       error 0.106 LSB.
 
 Review of the revised reference path
 ------------------------------------
