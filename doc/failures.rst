@@ -104,6 +104,12 @@ Whole-converter runs about seven times slower than planned
    10-conversion piece, but a 24-conversion ramp with them stopped on time reversals in the
    co-simulation, so the delays stay at 5 ps and 1 ps.
 
+Fast ramp cut by its own time-out in CI
+   With the fast ramp's time-out at 35 minutes, a clean-clone CI run that shared the machine with
+   four other simulations (ten single-thread runs on eight cores) cut all three fast ramps and
+   failed. A ramp takes 27 to 32 CPU minutes, so its time-out is now 90 minutes, and the wake and
+   power benches have 30 (9 to 10 CPU minutes each).
+
 Ramp measurement read the input inside the sampling gates' kick
    As TRKN falls, the fifteen sampling gates kick the input pin about 30 mV low for some 140 ps,
    and the first ramp measurement read the pin exactly at TRK's falling crossing, so every input
