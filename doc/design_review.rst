@@ -255,7 +255,7 @@ revised reference path and CI plan").
      - The CI arithmetic does not close.
      - high
      - The fast ramp runs whole in CI at 0.1 LSB; the slow ramp is timed and stays cut in CI.
-     - Timed with the other cores busy: a fast ramp at 0.1 LSB takes 26.5 CPU minutes at ss_cold (27.8 at tt, 28.4 at ff_hot), and a slow one 37.6 CPU minutes at ss_cold (37.8 at tt, 38.7 at ff_hot), each meeting the slow rows. Three slow ramps beside the fast ones would take CI to about 270 CPU minutes, so CI cuts the slow ramp and its rows stay pending. Driving the slow array from pulse phases, the plan's fallback, is not tried yet. CI on a clean clone, 8 cores, with five other ngspice runs on the machine: 32 minutes of wall time and 155 CPU minutes, SIGNOFF OPEN with function_typ met.
+     - Timed with the other cores busy: a fast ramp at 0.1 LSB takes 26.5 CPU minutes at ss_cold (27.8 at tt, 28.4 at ff_hot), and a slow one 37.6 CPU minutes at ss_cold (37.8 at tt, 38.7 at ff_hot), each meeting the slow rows. Three slow ramps beside the fast ones would take CI to about 270 CPU minutes, so CI cuts the slow ramp and its rows stay pending. Driving the slow array from pulse phases, the plan's fallback, is not tried yet. CI on a clean clone, 8 cores, nothing else on the machine: 35 minutes of wall time and 160 CPU minutes, SIGNOFF OPEN with function_typ met; the fast ramps (32 to 35 CPU minutes each) set the wall time.
 
 Review of the new reference path
 --------------------------------
