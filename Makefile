@@ -22,13 +22,8 @@ $(BUILD)/rtl/citrine_ctrl.vvp: rtl/citrine_ctrl.sv rtl/citrine_ctrl_cosim.sv
 # an earlier one misses a row (model_agreement has no model yet), and the target fails at the end.
 RUNS := $(BUILD)/signoff/citrine.sim
 
-typ: rtl
-	status=0; \
-	$(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner tt -D resolution=fine || status=1; \
-	grep '^codes' $(RUNS).ramp_$(MODE)/spec/ramp_$(MODE)/tt/post.log || status=1; \
-	$(SIGNOFF) sim $(LONG) tone_$(MODE) --corner tt || status=1; \
-	grep '^codes' $(RUNS).tone_$(MODE)/spec/tone_$(MODE)/tt/post.log || status=1; \
-	exit $$status
+typ:
+	$(MAKE) --no-print-directory corners CORNERS=tt
 
 corners: rtl
 	status=0; \
