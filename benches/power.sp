@@ -6,9 +6,9 @@ citrine-flash power in fast mode, slow mode and power-down
 * slow clock and FAST low while down; slow mode from 385 ns; power-down entered in the middle
 * of an amplification slot at 800 ns. The receiver stops CLK on the first edge after PD. PD and
 * the clock enable have 500 ps edges, as in the wake bench.
-* With only its REFN end opened, the string charges its taps to REFP with an 11 ns time
-* constant (4 R C / pi^2), so the down current is read from 140 ns after PD, once the string
-* carries none.
+* With only its REFN end opened, the string charges its taps to REFP with a time constant of
+* 4 R C / pi^2, about 16 ns at tt with 4.4 pF a tap. The down current is read from 140 ns after
+* PD, nine of those, which was ten with the 2.95 pF first chosen.
 VIN vin_src 0 0.9
 VPD pd_src 0 PWL(0 {vdd} 20n {vdd} 20.5n 0 187.5n 0 188n {vdd}
 + 385n {vdd} 385.5n 0 800n 0 800.5n {vdd})

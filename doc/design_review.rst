@@ -241,15 +241,17 @@ revised reference path and CI plan").
    * - G3
      - The power bench read the down current while the taps still charged.
      - medium
-     - The down current is read from 140 ns after PD, over ten of the open string's time
-       constants (about 11 ns at tt).
+     - The down current is read from 140 ns after PD. That was ten of the open string's time
+       constants with 2.95 pF a tap (11 ns at tt); with 4.4 pF it is about nine (16 ns), so the
+       read window is to be moved later. Open.
      - ``sim power tt``: 0.42 uA after entry during auto-zero, 0.41 uA after entry during amplification, read 140 ns after PD (analog part).
    * - G4
      - Wake fails once decoupling holds charge across a period, and the wake bench held
        power-down too briefly.
      - medium
      - R_S C_tot is 40 ns, under 100 ns. The wake bench holds power-down for 80 ns between
-       windows.
+       windows, five of the open string's time constants at tt but about four at ss_cold with
+       4.4 pF a tap, so the hold is to be lengthened. Open.
      - ``sim wake C``: codes right from the fifth sample clock at tt and ff_hot and from the sixth at ss_cold, against 8.
    * - G5
      - The CI arithmetic does not close.
