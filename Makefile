@@ -44,6 +44,7 @@ kickback:
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
+	tclsh scripts/samples.tcl -figure offset_mv -count 30 $(RUNS).offset/spec/offset
 	$(SIGNOFF) sim $(CONFIG) ladder --corner tt --samples 30
 
 # AMPLIFIER SIZING
@@ -70,10 +71,13 @@ test-scripts:
 test-rtl:
 	sh tests/rtl/run.sh
 
-signoff: rtl
+signoff: rtl layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run signoff/slice.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 test: test-scripts test-rtl signoff
 

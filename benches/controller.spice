@@ -3,15 +3,24 @@
 
 * OUTPUT TIMING
 * sky130_fd_sc_hd__dfrtp_1, CLK to Q at 50 ps clock slew and 10 fF (a buf_8 input and some wire),
-* interpolated from the kit Liberty of each corner:
-*   tt, sky130_fd_sc_hd__tt_025C_1v80.lib   rise 365 ps, fall 394 ps, slew 103 ps rising, 73 ps falling
-*   ss_cold, sky130_fd_sc_hd__ss_n40C_1v60.lib   rise 747 ps, fall 805 ps, slew 199 ps rising, 115 ps falling
-*   ff_hot, sky130_fd_sc_hd__ff_100C_1v95.lib   rise 248 ps, fall 267 ps, slew 76 ps rising, 60 ps falling
-* The deck knows only vdd, so the corner is taken from it. ss_cold runs at -20 C against the Liberty's -40 C.
-.param clock_to_rise = {vdd < 1.75 ? 747p : vdd > 1.85 ? 248p : 365p}
-.param clock_to_fall = {vdd < 1.75 ? 805p : vdd > 1.85 ? 267p : 394p}
-.param rise_ramp = {(vdd < 1.75 ? 199p : vdd > 1.85 ? 76p : 103p) / 0.6}
-.param fall_ramp = {(vdd < 1.75 ? 115p : vdd > 1.85 ? 60p : 73p) / 0.6}
+* interpolated from the kit Liberty:
+*   sky130_fd_sc_hd__tt_025C_1v80.lib   rise 365 ps, fall 394 ps, slew 103 ps rising, 73 ps falling
+*   sky130_fd_sc_hd__ss_n40C_1v60.lib   rise 747 ps, fall 805 ps, slew 199 ps rising, 115 ps falling
+*   sky130_fd_sc_hd__ss_n40C_1v76.lib   rise 559 ps, fall 602 ps, slew 154 ps rising, 92 ps falling
+*   sky130_fd_sc_hd__ff_100C_1v65.lib   rise 309 ps, fall 330 ps, slew 91 ps rising, 69 ps falling
+*   sky130_fd_sc_hd__ff_100C_1v95.lib   rise 248 ps, fall 267 ps, slew 76 ps rising, 60 ps falling
+* The process comes from the kit's oxide parameter, which moves by +0.15 nm at ss and -0.15 nm at
+* ff and has no mismatch term. Within ss and ff the delay is interpolated in vdd between the two
+* Liberty supplies and held at the nearer one outside them; tt has one Liberty supply. A .param
+* cannot read the temperature, so ss takes the -40 C tables and ff the 100 C ones.
+.param slow_process = {sw_tox_lv_corner > 4.2n ? 1 : 0}
+.param fast_process = {sw_tox_lv_corner < 4.1n ? 1 : 0}
+.param ss_weight = {min(max((vdd - 1.60) / 0.16, 0), 1)}
+.param ff_weight = {min(max((vdd - 1.65) / 0.30, 0), 1)}
+.param clock_to_rise = {slow_process ? 747p - 188p * ss_weight : fast_process ? 309p - 61p * ff_weight : 365p}
+.param clock_to_fall = {slow_process ? 805p - 203p * ss_weight : fast_process ? 330p - 63p * ff_weight : 394p}
+.param rise_ramp = {(slow_process ? 199p - 45p * ss_weight : fast_process ? 91p - 15p * ff_weight : 103p) / 0.6}
+.param fall_ramp = {(slow_process ? 115p - 23p * ss_weight : fast_process ? 69p - 9p * ff_weight : 73p) / 0.6}
 
 * The Liberty slews are 20 to 80 %, while the bridge ramps run 0 to 100 %.
 * The buffer delays take off the input bridge, the cosim step and half the ramp,

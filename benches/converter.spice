@@ -7,6 +7,7 @@
 .options xtrtol=2
 
 .include cells/slice.spice
+.include cells/slice_loaded.spice
 .include cells/adc_core.spice
 .include benches/controller.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

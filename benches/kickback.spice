@@ -2,6 +2,7 @@
 * Transitions 4 and 12 with the other CMP gates closing or held open
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/slice.spice
+.include cells/slice_loaded.spice
 .param vc=0.7 others=1
 .param step=0.5m nconv=54 window=16m
 .param lo={vc - window}
@@ -92,21 +93,21 @@ CT14 vref14 0 6f
 RT15 tap15 vref15 10
 CT15 vref15 0 6f
 XTRKDRV vin_arr trk_arr cmp_drv trkn trkp vdd 0 trk_driver
-XSLICE1 vin_arr vref1 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d1 vdd 0 slice
-XSLICE2 vin_arr vref2 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d2 vdd 0 slice
-XSLICE3 vin_arr vref3 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d3 vdd 0 slice
-XSLICE4 vin_arr vref4 trkn trkp cmp4 p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d4 vdd 0 slice
-XSLICE5 vin_arr vref5 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d5 vdd 0 slice
-XSLICE6 vin_arr vref6 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d6 vdd 0 slice
-XSLICE7 vin_arr vref7 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d7 vdd 0 slice
-XSLICE8 vin_arr vref8 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d8 vdd 0 slice
-XSLICE9 vin_arr vref9 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d9 vdd 0 slice
-XSLICE10 vin_arr vref10 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d10 vdd 0 slice
-XSLICE11 vin_arr vref11 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d11 vdd 0 slice
-XSLICE12 vin_arr vref12 trkn trkp cmp12 p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d12 vdd 0 slice
-XSLICE13 vin_arr vref13 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d13 vdd 0 slice
-XSLICE14 vin_arr vref14 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d14 vdd 0 slice
-XSLICE15 vin_arr vref15 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d15 vdd 0 slice
+XSLICE1 vin_arr vref1 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d1 vdd 0 slice_loaded
+XSLICE2 vin_arr vref2 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d2 vdd 0 slice_loaded
+XSLICE3 vin_arr vref3 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d3 vdd 0 slice_loaded
+XSLICE4 vin_arr vref4 trkn trkp cmp4 p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d4 vdd 0 slice_loaded
+XSLICE5 vin_arr vref5 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d5 vdd 0 slice_loaded
+XSLICE6 vin_arr vref6 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d6 vdd 0 slice_loaded
+XSLICE7 vin_arr vref7 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d7 vdd 0 slice_loaded
+XSLICE8 vin_arr vref8 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d8 vdd 0 slice_loaded
+XSLICE9 vin_arr vref9 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d9 vdd 0 slice_loaded
+XSLICE10 vin_arr vref10 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d10 vdd 0 slice_loaded
+XSLICE11 vin_arr vref11 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d11 vdd 0 slice_loaded
+XSLICE12 vin_arr vref12 trkn trkp cmp12 p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d12 vdd 0 slice_loaded
+XSLICE13 vin_arr vref13 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d13 vdd 0 slice_loaded
+XSLICE14 vin_arr vref14 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d14 vdd 0 slice_loaded
+XSLICE15 vin_arr vref15 trkn trkp cmp_other p1_arr p2_arr p3_arr lat_arr legb_arr pdn_arr d15 vdd 0 slice_loaded
 CD1 d1 0 30f
 CD2 d2 0 30f
 CD3 d3 0 30f

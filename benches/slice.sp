@@ -1,6 +1,7 @@
 slice: VIN = VREF +/- 2.5 mV at three taps, fast and slow mode
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/slice.spice
+.include cells/slice_loaded.spice
 .param slot=2.5n fast=1
 
 * SUPPLIES
@@ -74,7 +75,7 @@ XOS14 vin vref trkn trkp vdd other_sampler
 XOS15 vin vref trkn trkp vdd other_sampler
 
 * SLICE
-XDUT vin vref trkn trkp cmp p1 p2 p3 lat legb pdn d vdd 0 slice
+XDUT vin vref trkn trkp cmp p1 p2 p3 lat legb pdn d vdd 0 slice_loaded
 CD d 0 30f
 
 .control

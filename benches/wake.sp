@@ -1,15 +1,16 @@
 citrine-flash wake from power-down, fast mode, three DC inputs
 .param tclk=2.5n fast=1
 .param tconv={4*tclk}
-.param twin={20*tconv}
+.param twin={25*tconv}
 .param trun={12*tconv}
-.param tstop={3*twin}
+.param tstop={2*twin+3*tconv+trun}
 
 * INPUT AND POWER-DOWN
 * Each window: the input settles in power-down, the receiver starts CLK, releases PD after two
-* clocks, and stops CLK one clock after it raises PD again. PD stays high for 80 ns between
-* windows, about five of the open string's time constants at tt (16 ns with 4.4 pF a tap) and
-* four at ss_cold (about 20 ns), so each release starts with the taps nearly charged to REFP. PD and the clock enable have 500 ps
+* clocks, and stops CLK one clock after it raises PD again. PD stays high for 130 ns between
+* windows, eight of the open string's time constants at tt (16 ns with 4.4 pF a tap) and six and a
+* half at ss_cold (about 20 ns), so each release starts with the taps within about 1 mV of REFP, as
+* after a long power-down. PD and the clock enable have 500 ps
 * edges: with 50 ps edges ngspice sometimes rejected the step that had already passed PD's rise
 * to Icarus, which then stopped the run with a time reversal.
 VIN vin_src 0 PWL(0 0.525 {twin-2*tconv} 0.525 {twin-2*tconv+1n} 0.925

@@ -76,21 +76,21 @@ RW_VIN VIN VIN_ARR 4
 CW_VIN VIN_ARR VSS 20f
 
 * SLICES
-XSLICE1 VIN_ARR VREF1 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D1 VDD VSS slice
-XSLICE2 VIN_ARR VREF2 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D2 VDD VSS slice
-XSLICE3 VIN_ARR VREF3 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D3 VDD VSS slice
-XSLICE4 VIN_ARR VREF4 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D4 VDD VSS slice
-XSLICE5 VIN_ARR VREF5 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D5 VDD VSS slice
-XSLICE6 VIN_ARR VREF6 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D6 VDD VSS slice
-XSLICE7 VIN_ARR VREF7 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D7 VDD VSS slice
-XSLICE8 VIN_ARR VREF8 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D8 VDD VSS slice
-XSLICE9 VIN_ARR VREF9 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D9 VDD VSS slice
-XSLICE10 VIN_ARR VREF10 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D10 VDD VSS slice
-XSLICE11 VIN_ARR VREF11 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D11 VDD VSS slice
-XSLICE12 VIN_ARR VREF12 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D12 VDD VSS slice
-XSLICE13 VIN_ARR VREF13 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D13 VDD VSS slice
-XSLICE14 VIN_ARR VREF14 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D14 VDD VSS slice
-XSLICE15 VIN_ARR VREF15 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D15 VDD VSS slice
+XSLICE1 VIN_ARR VREF1 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D1 VDD VSS slice_loaded
+XSLICE2 VIN_ARR VREF2 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D2 VDD VSS slice_loaded
+XSLICE3 VIN_ARR VREF3 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D3 VDD VSS slice_loaded
+XSLICE4 VIN_ARR VREF4 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D4 VDD VSS slice_loaded
+XSLICE5 VIN_ARR VREF5 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D5 VDD VSS slice_loaded
+XSLICE6 VIN_ARR VREF6 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D6 VDD VSS slice_loaded
+XSLICE7 VIN_ARR VREF7 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D7 VDD VSS slice_loaded
+XSLICE8 VIN_ARR VREF8 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D8 VDD VSS slice_loaded
+XSLICE9 VIN_ARR VREF9 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D9 VDD VSS slice_loaded
+XSLICE10 VIN_ARR VREF10 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D10 VDD VSS slice_loaded
+XSLICE11 VIN_ARR VREF11 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D11 VDD VSS slice_loaded
+XSLICE12 VIN_ARR VREF12 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D12 VDD VSS slice_loaded
+XSLICE13 VIN_ARR VREF13 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D13 VDD VSS slice_loaded
+XSLICE14 VIN_ARR VREF14 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D14 VDD VSS slice_loaded
+XSLICE15 VIN_ARR VREF15 TRKN TRKP CMP_ARR P1_ARR P2_ARR P3_ARR LAT_ARR LEGB_ARR PDN_ARR D15 VDD VSS slice_loaded
 
 * DECISION WIRES
 * about 150 um of met2 from each latch to the controller

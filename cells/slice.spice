@@ -38,18 +38,4 @@ XNO8 CMPL CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XNO9 CMPL P3L VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fall only ends amplification
 XPO8 CMPL CMPB PO8 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, fast rise into the reference gate
 XPO9 PO8 P3L VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, fast rise into the reference gate
-
-* PARASITICS
-* C2 and C3 bottom plates sit on nets inside the amp, reached here by their flattened names.
-CBP1 PLATE VSS 15f $ C1 bottom plate, 15% of 100 fF
-CBP2 XAMP.O1 VSS 7.5f $ C2 bottom plate
-CBP3 XAMP.O2 VSS 7.5f $ C3 bottom plate
-CWP PLATE VSS 2f
-CWO1 XAMP.O1 VSS 2f
-CWO2 XAMP.O2 VSS 2f
-CWX3 X3 VSS 2f
-CWP1 P1L VSS 2f
-CWP3 P3L VSS 2f
-CWCM CMPL VSS 2f
-
 .ends slice

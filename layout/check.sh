@@ -40,11 +40,9 @@ echo "KLayout DRC errors: $items"
 [ "$items" = 0 ] || exit 1
 
 # REFERENCE
-# The estimated parasitics of the slice are not drawn, and netgen reads a $ comment as parameters.
-{
-    cat "$root/cells/sampler.spice" "$root/cells/amp.spice" "$root/cells/latch.spice"
-    awk '/^\* PARASITICS/ { skip = 1 } /^\.ends/ { skip = 0 } !skip' "$root/cells/slice.spice"
-} | sed 's/[[:space:]]*\$.*//' > slice_reference.spice
+# netgen reads a $ comment as parameters.
+cat "$root/cells/sampler.spice" "$root/cells/amp.spice" "$root/cells/latch.spice" "$root/cells/slice.spice" |
+    sed 's/[[:space:]]*\$.*//' > slice_reference.spice
 
 # LVS
 # Edge dummies have drain, gate and source on one rail and are dropped, as sign-off does.

@@ -1,0 +1,106 @@
+.param slot=2.5n
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VLEGB legb_src 0 {vdd}
+VPDN pdn_src 0 {vdd}
+
+* INPUT AND REFERENCE
+VVIN vin_src 0 0.9
+VVREF vref_src 0 0.9
+RVIN vin_src vin 50
+RVREF vref_src vref 50
+
+* PHASES
+* One conversion from the auto-zero operating point with the latch in reset. Track and auto-zero are
+* already settled there, so s0 is cut to 0.5 ns, and D is read 1 ns after LAT rises.
+.param start=0.5n
+VTRK trk_src 0 pulse({vdd} 0 {start} 50p 50p {3*slot} {4*slot})
+VP1 p1_src 0 pulse({vdd} 0 {start} 50p 50p {3*slot} {4*slot})
+VP2 p2_src 0 pulse({vdd} 0 {start+slot} 50p 50p {2*slot} {4*slot})
+VP3 p3_src 0 pulse({vdd} 0 {start+slot} 50p 50p {2*slot} {4*slot})
+VCMP cmp_src 0 pulse(0 {vdd} {start+slot} 50p 50p {2*slot} {4*slot})
+VLAT lat_src 0 pulse(0 {vdd} {start+2*slot} 50p 50p {2*slot} {4*slot})
+
+.subckt phase_drive IN OUT VDD
+XBUF IN 0 0 VDD VDD BUF sky130_fd_sc_hd__buf_8
+RW BUF OUT 200
+CW OUT 0 150f
+.ends phase_drive
+XDTRK trk_src trk vdd phase_drive
+XDP1 p1_src p1 vdd phase_drive
+XDP2 p2_src p2 vdd phase_drive
+XDP3 p3_src p3 vdd phase_drive
+XDCMP cmp_src cmp vdd phase_drive
+XDLAT lat_src lat vdd phase_drive
+XDLEGB legb_src legb vdd phase_drive
+XDPDN pdn_src pdn vdd phase_drive
+
+* GATE DRIVER
+XDRV vin trk cmp trkn trkp vdd 0 trk_driver
+
+* OTHER SAMPLERS
+* The other 14 samplers load TRKN and TRKP as in the array. Their reference gates stay open, because
+* their own taps and ordered CMP are not modelled here.
+.subckt other_sampler VIN VREF TRKN TRKP VDD
+XS VIN VREF PLATE TRKN TRKP 0 VDD 0 sampler
+CP PLATE 0 117f
+.ends other_sampler
+XOS2 vin vref trkn trkp vdd other_sampler
+XOS3 vin vref trkn trkp vdd other_sampler
+XOS4 vin vref trkn trkp vdd other_sampler
+XOS5 vin vref trkn trkp vdd other_sampler
+XOS6 vin vref trkn trkp vdd other_sampler
+XOS7 vin vref trkn trkp vdd other_sampler
+XOS8 vin vref trkn trkp vdd other_sampler
+XOS9 vin vref trkn trkp vdd other_sampler
+XOS10 vin vref trkn trkp vdd other_sampler
+XOS11 vin vref trkn trkp vdd other_sampler
+XOS12 vin vref trkn trkp vdd other_sampler
+XOS13 vin vref trkn trkp vdd other_sampler
+XOS14 vin vref trkn trkp vdd other_sampler
+XOS15 vin vref trkn trkp vdd other_sampler
+
+* SLICE LOAD
+CD d 0 30f
+
+.control
+set num_threads=1
+option chgtol=1e-16 reltol=1e-4 bypass=0
+save v(d)
+set vref = 0.9
+set lo = 0.88
+set hi = 0.92
+
+* BRACKET
+* Both ends must decide as expected, or the trip point lies outside the window and the run fails.
+alter vvin dc = $lo
+tran 10p 6.5n
+meas tran dlo find v(d) at=6.5n
+set dlo = "$&dlo"
+alter vvin dc = $hi
+tran 10p 6.5n
+meas tran dhi find v(d) at=6.5n
+if ($dlo > 0.9) or (dhi < 0.9)
+  echo trip point outside +/-20 mV
+  quit 1
+end
+
+* BISECTION
+repeat 10
+  let mid = ($lo + $hi)/2
+  set mid = "$&mid"
+  alter vvin dc = $mid
+  tran 10p 6.5n
+  meas tran dmid find v(d) at=6.5n
+  if dmid > 0.9
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+end
+
+let offset_mv = (($lo + $hi)/2 - $vref)*1e3
+print offset_mv
+rusage time
+.endc
