@@ -192,10 +192,14 @@ section "Review of the first cut"). Rows that belong to the corner work say so.
    * - F6
      - The controller's delays are chosen from vdd alone.
      - low
-     - Not changed yet. At the crossings the controller deck took the ss_cold delays for ff
-       devices at 1.7 V and the ff_hot delays for ss devices at 1.9 V.
-     - The crossing runs of the controller bench still gave no phase or code error
-       (``doc/crossings.rst``).
+     - The deck reads the process from the kit's oxide parameter (ss and ff move it by
+       0.15 nm, with no mismatch term) and interpolates the dfrtp_1 Liberty delays in vdd
+       between two supplies of that process (ss at 1.60 and 1.76 V, ff at 1.65 and 1.95 V, tt at
+       1.80 V). A .param cannot read the temperature, so ss takes the -40 C tables and ff the
+       100 C ones.
+     - Deck printout of the chosen delays: CLK to Q rise 365, 630, 258, 559 and 299 ps for tt,
+       ss_cold, ff_hot, ss at 1.9 V and ff at 1.7 V. ``sim ctrl ss_cold`` and
+       ``signoff sim benches/crossings.toml ctrl --corner ff_hot_low``: no phase or code error.
    * - F7
      - Power rows wait for the routed controller.
      - low
@@ -241,18 +245,21 @@ revised reference path and CI plan").
    * - G3
      - The power bench read the down current while the taps still charged.
      - medium
-     - The down current is read from 140 ns after PD. That was ten of the open string's time
-       constants with 2.95 pF a tap (11 ns at tt); with 4.4 pF it is about nine (16 ns), so the
-       read window is to be moved later. Open.
-     - ``sim power tt``: 0.42 uA after entry during auto-zero, 0.41 uA after entry during amplification, read 140 ns after PD (analog part).
+     - The down current is read from 290 ns after PD, eighteen of the open string's time
+       constants at tt (16 ns with 4.4 pF a tap). The string starts near 3 mA, so at 140 ns its
+       tail was still about 0.3 uA of the 0.42 uA read there.
+     - ``sim power tt``: 0.145 uA after entry during auto-zero, 0.130 uA after entry during
+       amplification (analog part); 11.0 mW fast and 4.35 mW slow as before. 7.3 CPU minutes.
    * - G4
      - Wake fails once decoupling holds charge across a period, and the wake bench held
        power-down too briefly.
      - medium
-     - R_S C_tot is 40 ns, under 100 ns. The wake bench holds power-down for 80 ns between
-       windows, five of the open string's time constants at tt but about four at ss_cold with
-       4.4 pF a tap, so the hold is to be lengthened. Open.
-     - ``sim wake C``: codes right from the fifth sample clock at tt and ff_hot and from the sixth at ss_cold, against 8.
+     - R_S C_tot is 40 ns, under 100 ns. The wake bench holds power-down for 130 ns between
+       windows, eight of the open string's time constants at tt and six and a half at ss_cold
+       (about 20 ns), so each release starts with the taps within about 1 mV of REFP.
+     - ``sim wake ss_cold`` with the 130 ns hold: 4, 6 and 5 sample clocks in the three
+       windows, 6 against 8 (5.7 CPU minutes). Before, with 80 ns: the fifth sample clock at tt
+       and ff_hot and the sixth at ss_cold.
    * - G5
      - The CI arithmetic does not close.
      - high

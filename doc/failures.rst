@@ -76,6 +76,18 @@ Power-down supply current included the receiver's clock cells
    the converter's supply. The receiver's clock cells now have their own supply, and the converter
    draws 0.47 uA and 0.36 uA (``sim power tt``).
 
+Extracted slice decides late and 44 mV off (open)
+   On its first extracted run (``signoff run signoff/slice.toml``, capacitance only, after DRC
+   and LVS passed) the offset bench found D still low at both ends of its +/-20 mV bracket in
+   all 30 samples. The extracted chain is slower, so the latch has not resolved 1 ns after LAT
+   rises, where the bench reads D. Read 2 ns after LAT, in a copy of the deck with a wider
+   bracket, sample 1 trips 43.6 mV below VREF, against 1.01 mV sigma for the schematic slice.
+   The extracted netlist shows the cause to look at first: the plate sees 3.42 fF from TRKP but
+   2.52 fF from TRKN, and 2.27 fF from the sampler's inverted CMP net against 0.88 fF from CMPL,
+   so the gate lines kick the held sample unevenly. The fix is to route the complementary gate
+   lines symmetrically about the plate and shield it; until then the converter runs on the
+   schematic slice with its estimated loads.
+
 Simulation
 ----------
 

@@ -24,7 +24,7 @@ Every analog block is hand-written SPICE on the SKY130 kit; the controller runs 
 
 ## Results
 
-All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). The slice is drawn but not yet extracted into the benches, and there is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.1 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 5 mV gap.
+All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). The slice is drawn and passes DRC, LVS and extraction in `signoff/slice.toml`, but the converter still runs on the schematic slice with its estimated loads (`cells/slice_loaded.spice`), because the extracted slice decides late and about 44 mV off in the offset bench (see the design failures). There is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.1 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 5 mV gap.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 5 | 6 | 5 | `sim wake C` |
 | power_fast (analog part only) | 20 mW | 11.0 mW | | | `sim power tt` |
 | power_slow (analog part only) | 7 mW | 4.35 mW | | | `sim power tt` |
-| power_down (analog part only) | 2 uA | 0.42 uA (entered during auto-zero), 0.41 uA (during amplification) | | | `sim power tt` |
+| power_down (analog part only) | 2 uA | 0.145 uA (entered during auto-zero), 0.130 uA (during amplification), read 290 ns after PD | | | `sim power tt` |
 | az_stability: smallest phase margin | 60 deg | 70.3 | 76.6 | 68.5 | `sim az_loop C` |
 | kickback (no row, 3 mV budgeted): shift of transitions 4 / 12, fast mode | | -1.5 / +1.0 mV | -0.5 / +1.5 mV | -2.5 / +1.0 mV | `make kickback` (`signoff sim benches/long.toml kickback_fast --corner C`) |
 | kickback (no row, 3 mV budgeted): shift of transitions 4 / 12, slow mode | | -1.0 / +1.0 mV | -1.5 / +1.5 mV | -1.0 / +0.5 mV | `make kickback` (`kickback_slow`) |
@@ -98,10 +98,10 @@ make test           # Tcl measurement tests, controller tests, then signoff run
 | `make typ MODE=fast\|slow` | the ramp and the near-Nyquist tone at tt |
 | `make corners MODE=fast\|slow` | the same benches at tt, ss_cold and ff_hot |
 | `make kickback` | the kickback benches in both modes at every corner |
-| `make mc` | the offset bench on one slice and the ladder bench, 30 fixed seeds each |
+| `make mc` | the offset bench on one slice and the ladder bench, 30 fixed seeds each; prints each offset, their mean and sigma (`scripts/samples.tcl`) |
 | `make sweep` | the amplifier stage's sweep of V1, A1, Av and Td against m and L at every corner, written to `doc/sweep/CORNER.csv`, and the choice of m and L |
 | `make layout` | draws the comparator slice in Magic (`layout/slice.tcl`), checks it with Magic DRC, the kit's KLayout deck and netgen LVS |
-| `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `signoff run signoff/citrine.toml` |
+| `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `make layout`, `signoff run signoff/slice.toml`, `signoff run signoff/citrine.toml` |
 
 The whole-converter ramp is long: a fast ramp at 0.1 LSB a conversion takes 27 to 30 CPU minutes on one ngspice thread, so CI runs it at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`). `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
 
@@ -126,7 +126,7 @@ The whole-converter ramp is long: a fast ramp at 0.1 LSB a conversion takes 27 t
 | `cells/` | one subcircuit a file: ladder, trk_driver, sampler, amp, latch (leaves), slice and adc_core (levels above) |
 | `rtl/` | controller and its d_cosim wrapper |
 | `benches/` | ngspice decks; `converter.spice`, `ramp.spice`, `tone.spice` and `kickback.spice` are shared bodies, and `long.toml` runs the long benches without the CI time-outs |
-| `scripts/` | Tcl measurements (`ramp.tcl`, `tone.tcl`, `wake.tcl`, `margin.tcl`, shared `codes.tcl`) |
+| `scripts/` | Tcl measurements (`ramp.tcl`, `tone.tcl`, `wake.tcl`, `margin.tcl`, `samples.tcl`, shared `codes.tcl`) |
 | `tests/` | tcltest tests with their inputs in `tests/cases/`, controller tests in `tests/rtl/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `layout/` | the slice's Magic script, its DRC and LVS script and the picture script |
