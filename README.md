@@ -46,7 +46,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`), run with the first switch (6.9 Ohm) and a 3 to 6 Ohm window |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
 
-`make typ` (0.05 LSB a conversion, 306 conversions, 69 CPU minutes) gives no gross error and a worst transition error of 0.106 LSB at tt, with the transitions 1.5 to 4 mV below their ideal points. Its near-Nyquist tone (31 cycles in 64 conversions, 0.39 V peak) gives codes within 2 of the ideal code of the input at each sampling instant (`signoff sim benches/long.toml tone_fast --corner tt`), as in the first cut; the tone has no row, and SNDR comes from the model. At 0.1 LSB the fast ramp's transitions at tt, from 1 to 15, lie at 0.5470, 0.5970, 0.6470, 0.6970, 0.7470, 0.7971, 0.8471, 0.8971, 0.9470, 0.9970, 1.0470, 1.0970, 1.1470, 1.1970 and 1.2470 V, about 3 mV below their ideal points. At ss_cold they sit 2 to 3 mV above their ideal points and at ff_hot 0.7 to 1.5 mV below. CI on a clean clone (8 cores, nothing else on the machine) gave the same ramp figures, took 35 minutes of wall time and 160 CPU minutes, and spent 32 to 35 CPU minutes on each fast ramp, 9.5 to 10 on each wake run, 10 on the power run and about 50 s on each of the 30 offset samples. The fast ramps set the wall time.
+`make typ` (0.05 LSB a conversion, 306 conversions, 69 CPU minutes) gives no gross error and a worst transition error of 0.106 LSB at tt, with the transitions 1.5 to 4 mV below their ideal points. Its near-Nyquist tone (31 cycles in 64 conversions, 0.39 V peak) gives codes within 2 of the ideal code of the input at each sampling instant (`signoff sim benches/long.toml tone_fast --corner tt`), as in the first cut; the tone has no row, and SNDR comes from the model. At 0.1 LSB the fast ramp's transitions at tt, from 1 to 15, lie at 0.5470, 0.5970, 0.6470, 0.6970, 0.7470, 0.7971, 0.8471, 0.8971, 0.9470, 0.9970, 1.0470, 1.0970, 1.1470, 1.1970 and 1.2470 V, about 3 mV below their ideal points. At ss_cold they sit 2 to 3 mV above their ideal points and at ff_hot 0.7 to 1.5 mV below. CI on a clean clone (8 cores, nothing else on the machine, with the controller's delays taken from the process) gave worst transition errors of 0.111, 0.109 and 0.163 LSB at tt, ss_cold and ff_hot, took 21.5 minutes of wall time, and spent 19.6 to 20.6 CPU minutes on each fast ramp, 5.6 to 5.9 on each wake run, 7.0 on the power run and 15.8 on the 30 offset samples (about 117 CPU minutes in all). An earlier CI run on a busier machine took 35 minutes and 160 CPU minutes. The fast ramps set the wall time.
 
 The slow ramps, the kickback runs and `make typ` were made before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm after the crossing runs; at tt that moves tap 1 by less than 0.1 mV and the other taps by less, and the fast ramps in CI run with the wide switch. The slow ramp meets its rows at every corner, but it takes 38 to 39 CPU minutes a corner at 0.1 LSB (`signoff sim benches/long.toml ramp_slow --corner C`), which beside the three fast ramps would take CI to about 270 CPU minutes. CI cuts it, so its rows stay on the pending list. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
