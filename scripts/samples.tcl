@@ -46,7 +46,7 @@ foreach run $runs {
     close $handle
     set found {}
     foreach line [split $text \n] {
-        if {[regexp "^[string map {. \\.} $figure] = (\\S+)\\s*$" $line -> word]} {
+        if {[regexp {^(\S+) = (\S+)\s*$} $line -> name word] && $name eq $figure} {
             if {![string is double -strict $word]} {
                 codes::fail "sample $number gives $figure as '$word'"
             }
@@ -66,11 +66,7 @@ if {[llength $values] < 2} {
 
 # MEAN AND SIGMA
 # Sigma divides by n - 1, as the offset row does.
-set sum 0.0
-foreach value $values {
-    set sum [expr {$sum + $value}]
-}
-set mean [expr {$sum / [llength $values]}]
+set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 set squares 0.0
 foreach value $values {
     set squares [expr {$squares + ($value - $mean) ** 2}]
