@@ -6,7 +6,7 @@ MODE    ?= fast
 CORNERS := tt ss_cold ff_hot
 BUILD   := build
 
-.PHONY: all rtl typ corners kickback mc sweep layout test test-scripts test-rtl signoff clean
+.PHONY: all rtl typ corners kickback mc sweep draw layout test test-scripts test-rtl signoff clean
 
 all: rtl
 
@@ -56,12 +56,15 @@ sweep:
 
 # DRAWN SLICE
 # The generators write their cells into the working folder.
-layout:
+# make draw only draws, for the planted layout fault, whose LVS sign-off must catch it.
+draw:
 	rm -rf $(BUILD)/layout
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 	    $(CURDIR)/layout/slice.tcl < /dev/null > draw.log 2>&1
-	grep "^slice:" $(BUILD)/layout/draw.log
+	grep -E "^(slice|sampler|trk_driver):" $(BUILD)/layout/draw.log
+
+layout: draw
 	cd $(BUILD)/layout && sh $(CURDIR)/layout/check.sh
 
 # TESTS

@@ -13,7 +13,8 @@ RVREF vref_src vref 50
 
 * PHASES
 * One conversion from the auto-zero operating point with the latch in reset. Track and auto-zero are
-* already settled there, so s0 is cut to 0.5 ns, and D is read 1 ns after LAT rises.
+* already settled there, so s0 is cut to 0.5 ns. The controller takes D a full slot after LAT rises
+* (the plan's phase table, s0); D is read 2 ns after LAT, which leaves half a nanosecond for the flop.
 .param start=0.5n
 VTRK trk_src 0 pulse({vdd} 0 {start} 50p 50p {3*slot} {4*slot})
 VP1 p1_src 0 pulse({vdd} 0 {start} 50p 50p {3*slot} {4*slot})
@@ -75,12 +76,12 @@ set hi = 0.92
 * BRACKET
 * Both ends must decide as expected, or the trip point lies outside the window and the run fails.
 alter vvin dc = $lo
-tran 10p 6.5n
-meas tran dlo find v(d) at=6.5n
+tran 10p 7.5n
+meas tran dlo find v(d) at=7.5n
 set dlo = "$&dlo"
 alter vvin dc = $hi
-tran 10p 6.5n
-meas tran dhi find v(d) at=6.5n
+tran 10p 7.5n
+meas tran dhi find v(d) at=7.5n
 if ($dlo > 0.9) or (dhi < 0.9)
   echo trip point outside +/-20 mV
   quit 1
@@ -91,8 +92,8 @@ repeat 10
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alter vvin dc = $mid
-  tran 10p 6.5n
-  meas tran dmid find v(d) at=6.5n
+  tran 10p 7.5n
+  meas tran dmid find v(d) at=7.5n
   if dmid > 0.9
     set hi = $mid
   else

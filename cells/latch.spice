@@ -1,44 +1,47 @@
 .subckt latch IN LAT PDN OUT VDD VSS
 
-* INPUT INVERTERS
-* Both copy the amp inverter's devices, so their trip point follows V1 of stage 3 over the corners.
-XHI HI PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ as wide as XPI
-XPI A IN HI VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.25 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ 0.5 of XNI puts the trip at 0.65 V, 6 uA at tt
-XNI A IN FI VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ wide enough to escape the narrow-width threshold rise
-XFI FI PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest, few mV drop at 6 uA
-XKA A PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest, holds A low in power-down
-XHJ HJ PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ same as XHI
-XPJ B A HJ VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.25 ad=0.18 as=0.18 pd=1.84 ps=1.84 $ same as XPI
-XNJ B A FJ VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.35 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ same as XNI
-XFJ FJ PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as XFI
-XKB B PDN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest, holds B high in power-down
+* REFERENCE
+* The latch compares IN (stage 3's output) with REF, stage 3's trip point V1 copied by one drawn unit of
+* its leg A tied as a diode. The same units give REF the same V1 over the corners, and IN drives the
+* input pair with no gain stage of its own in front: an inverter of 6 to 12 uA there could not move the
+* 25 to 30 fF that the drawn slice puts on its output before LAT, and at ss_cold left the latch undecided.
+XHR HR PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.739 as=0.739 pd=5.68 ps=5.68 $ one unit of XH3A
+XPR REF REF HR VDD sky130_fd_pr__pfet_01v8 w=2.55 l=0.25 ad=0.739 as=0.739 pd=5.68 ps=5.68 $ one unit of XP3A
+XNR REF REF FR VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ one unit of XN3A, 20 uA at tt
+XFR FR PDN VSS VSS sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82 $ half of XF3A, as XF3A is to its two units
+XKR REF PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest, holds REF low in power-down
 
 * REGENERATIVE LATCH
-XMT TAIL LAT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice an input device
-XMA SA A TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inputs arrive near the rails, size sets speed only
-XMB SB B TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XMA
-XNA QA QB SA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the input pair
-XNB QB QA SB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XNA
-XPA QA QB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the decision while LAT is high
-XPB QB QA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XPA
-XRA QA LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset has a whole slot
-XRB QB LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset has a whole slot
-XRSA SA LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset has a whole slot
-XRSB SB LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset has a whole slot
+* A pfet pair: IN and REF sit at V1, 0.6 to 0.7 V, where an nfet pair has almost no overdrive at ss_cold
+* (the extracted slice did not regenerate within 2 ns with 140 mV between them) and a pfet pair has 1 V.
+* LAT low resets QA, QB, SA and SB to VSS; LAT high turns on the tail and the side whose input is lower
+* rises first. IN above REF lets QA rise, and D follows QA.
+XNL LATB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the tail and four resets: 0.1 ns fall into 40 fF drawn
+XPL LATB LAT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XNL: the reset has a whole slot
+XMT TAIL LATB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ twice an input device
+XMA SA REF TAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet pair that it replaces, for the pfet's mobility
+XMB SB IN TAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMA
+XPA QA QB SA VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the input pair
+XPB QB QA SB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XPA
+XNA QA QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the decision while LAT is high
+XNB QB QA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNA
+XRA QA LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset has a whole slot
+XRB QB LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset has a whole slot
+XRSA SA LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset has a whole slot
+XRSB SB LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset has a whole slot
 
 * OUTPUT BUFFERS
 * QA and QB see identical inverters to keep the latch free of load asymmetry ("A Mismatch
-* Insensitive CMOS Dynamic Comparator for Pipeline A/D Converters", Section 2). The QA branch ends in a dummy.
-XN1A NA QA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as XN1B
-XP1A NA QA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as XP1B
-XN2A NA2 NA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as XN2B
-XP2A NA2 NA VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.26 ps=4.26 $ same as XP2B
-XN1B NB QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest load on the latch node
-XP1B NB QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XN1B
-XN2B NB2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ fanout of two
-XP2B NB2 NB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.26 ps=4.26 $ twice XN2B
-XN3B OUT NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 60 ps into 30 fF of wire
-XP3B OUT NB2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XN3B
+* Insensitive CMOS Dynamic Comparator for Pipeline A/D Converters", Section 2). The QB branch ends in a
+* dummy. Two inverters keep D low while the latch is reset, in power-down too.
+XN1A NA QA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half of XN2A, light on the latch node
+XP1A NA QA VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice XN1A
+XN2A OUT NA VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ about 60 ps into 30 fF of wire
+XP2A OUT NA VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ twice XN2A
+XN1B NB QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as XN1A
+XP1B NB QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ same as XP1A
+XN2B NB2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ same as XN2A
+XP2B NB2 NB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ same as XP2A
 
 * LOCAL CONTROL
 XNPD PDN_N PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, smallest

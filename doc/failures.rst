@@ -76,17 +76,52 @@ Power-down supply current included the receiver's clock cells
    the converter's supply. The receiver's clock cells now have their own supply, and the converter
    draws 0.47 uA and 0.36 uA (``sim power tt``).
 
-Extracted slice decides late and 44 mV off (open)
+Extracted slice decided late and 44 mV off
    On its first extracted run (``signoff run signoff/slice.toml``, capacitance only, after DRC
    and LVS passed) the offset bench found D still low at both ends of its +/-20 mV bracket in
-   all 30 samples. The extracted chain is slower, so the latch has not resolved 1 ns after LAT
-   rises, where the bench reads D. Read 2 ns after LAT, in a copy of the deck with a wider
-   bracket, sample 1 trips 43.6 mV below VREF, against 1.01 mV sigma for the schematic slice.
-   The extracted netlist shows the cause to look at first: the plate sees 3.42 fF from TRKP but
-   2.52 fF from TRKN, and 2.27 fF from the sampler's inverted CMP net against 0.88 fF from CMPL,
-   so the gate lines kick the held sample unevenly. The fix is to route the complementary gate
-   lines symmetrically about the plate and shield it; until then the converter runs on the
-   schematic slice with its estimated loads.
+   all 30 samples; read 2 ns after LAT, in a copy of the deck with a wider bracket, sample 1
+   tripped 43.6 mV below VREF. Copies of the bench's run deck in which chosen coupling
+   capacitors of the extracted netlist were moved to ground (each moved capacitor kept on both
+   nets, so the loads stayed) gave the causes, at tt with no mismatch:
+
+   - P3L, the local gate that releases stage 3 and lets CMPL close the reference gate, fell
+     0.6 ns late: its 1 um driver saw 70 fF drawn. CMPL and the reference gate followed it, so
+     the chain had 1.4 ns of its 2.5 ns window.
+   - Each stage's gate and output lines ran 0.75 um apart down the whole channel: 11 to 12 fF of
+     Miller capacitance a stage. Moving it to ground took the trip point from -99.6 to -27 mV.
+   - Every switching line that crossed a stage input after that stage's release left its
+     charge there (0.3 to 0.4 fF each, P2, P3L, P1L and LAT among them), and each dummy's gate
+     ran beside two lines of the net that it balances where its switch's gate ran beside one.
+   - The latch's input inverters (6 uA) could not move their 25 to 30 fF drawn before LAT, and
+     the latch nodes QA and QB had 14 fF between them.
+
+   Fixes, each checked on the extracted slice: every device abuts the channel, so pin lines
+   are short whatever the device's width; the amplifier's inverters, switches and dummies, the
+   sampler's gates and the latch's core stand their contacts 1.5 um from the gate; the plate,
+   the stage inputs and the latch nodes have a bottom track (nfet pins) and a top track (pfet
+   pins) each, between VSS shields, joined once on metal4, so no pin line of theirs crosses the
+   channel; the lines that sit beside them in a pfet take the tracks under the top block; each
+   dummy reaches the channel with one line and a metal2 strap; the MIMs are long and low, so
+   the nfet row is as low as its tallest transistor; P3L's, CMPL's, CMPB's and the dummy lines'
+   drivers are sized for the drawn loads. The latch now compares stage 3's output with REF, a
+   diode-tied copy of one unit of stage 3's leg A, through a pfet input pair (the inputs sit at
+   V1, 0.6 to 0.7 V, where an nfet pair had no overdrive at ss_cold), and the dummies are
+   trimmed on the drawn slice (``cells/amp.spice``, DUMMY TRIM). The drawn slice, with the
+   sampler and the gate driver drawn alone, trips 1.0 mV above VREF at tt and 3.4 mV below at
+   ff_hot (``signoff sim signoff/slice.toml offset --corner C --samples 0``), and its 30 samples
+   give 0.96 mV sigma (``signoff run signoff/slice.toml``).
+
+Drawn slice too slow at ss_cold (open)
+   At ss_cold the drawn slice does not decide in time: with the input 50 mV above VREF, the
+   reference gate closes 0.9 ns after CMP, the plate settles with a time constant of about
+   0.4 ns, and stage 3's output crosses REF about 0.9 ns after LAT, so the offset bench finds D
+   low at both ends of its bracket (``signoff sim signoff/slice.toml offset --corner ss_cold
+   --samples 0``, and a copy of its deck that prints the nodes). The drawn nodes carry 55 to
+   80 fF against the 2 fF that the schematic converter's wrapper estimates; the shields that
+   took the coupling turned much of it into load. The amplifier's currents are set by the
+   power budget, so the next step is a layout that puts each stage's nfets and pfets face to
+   face across a short channel. Until then the converter runs on the schematic slice with its
+   estimated loads.
 
 Simulation
 ----------

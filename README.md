@@ -24,7 +24,7 @@ Every analog block is hand-written SPICE on the SKY130 kit; the controller runs 
 
 ## Results
 
-All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). The slice is drawn and passes DRC, LVS and extraction in `signoff/slice.toml`, but the converter still runs on the schematic slice with its estimated loads (`cells/slice_loaded.spice`), because the extracted slice decides late and about 44 mV off in the offset bench (see the design failures). There is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.1 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 5 mV gap.
+All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). The slice is drawn and signed off in `signoff/slice.toml` (below), but the converter still runs on the schematic slice with its estimated loads (`cells/slice_loaded.spice`), because the drawn slice does not decide in time at ss_cold (see the design failures). There is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.1 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 5 mV gap.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -56,7 +56,9 @@ The slow ramps, the kickback runs and `make typ` were made before the ladder's p
 
 ### Drawn slice
 
-A first cut of the comparator slice is drawn in Magic from the kit's device generators (`make layout`): 292 by 32 um, 0 errors in Magic's full DRC and in the kit's KLayout deck, and netgen LVS matches the schematic (117 devices, 70 nets, after shorted edge dummies are dropped). It is not yet extracted into the converter benches. The layout is shown in `doc/slice_layout.png`.
+`make layout` draws the comparator slice in Magic from the kit's device generators (`layout/slice.tcl`), and in the same session the sampler and the gate driver alone, which the offset bench also instantiates (fourteen more samplers, one driver). The slice is 356.9 by 53.2 um (18959 um2), the sampler 690 um2 and the driver 1649 um2. Nfets and MIMs sit in the lower row and pfets in the upper row, each abutting a metal3 channel between them. The plate, the three stage inputs and the latch nodes are quiet nets: each has one track at the bottom of the channel for its nfet and MIM pins and one at the top for its pfet pins, each between VSS shields, joined once on metal4, so that no switching line runs beside them and none of their pin lines crosses the channel. The amplifier's inverters, its switches and dummies, the sampler's gates and the latch's core stand their contacts 1.5 um from the gate. All three cells have 0 errors in Magic's full DRC and in the kit's KLayout deck, and netgen LVS matches each schematic (`make layout`).
+
+`signoff run signoff/slice.toml` ends SIGNOFF PASS: DRC, LVS and capacitance extraction of the three cells, and the extracted slice's offset over 30 fixed-seed samples at tt, 0.82 mV sigma (mean +0.94 mV, -0.80 to +2.56 mV) against 5 mV, with the drawn sampler and gate driver in the bench; the planted layout fault (`tests/faults/layout_joint_open.patch`, an open joint on every quiet net) fails LVS. With no mismatch the extracted slice trips 1.0 mV above VREF at tt and 3.4 mV below at ff_hot; at ss_cold it has not decided when the bench reads D, 2 ns after LAT (`signoff sim signoff/slice.toml offset --corner C --samples 0`). The first drawn slice was 44 mV off and decided late; the causes and the changes to the circuit and the drawing are in `doc/failures.rst`. Among them: the latch now compares stage 3's output with a diode-tied copy of one unit of stage 3 through a pfet input pair, the local gates are sized for their drawn loads, and the dummies are trimmed on the drawn slice. The layout is shown in `doc/slice_layout.png`.
 
 ### Crossings
 
@@ -100,7 +102,7 @@ make test           # Tcl measurement tests, controller tests, then signoff run
 | `make kickback` | the kickback benches in both modes at every corner |
 | `make mc` | the offset bench on one slice and the ladder bench, 30 fixed seeds each; prints each offset, their mean and sigma (`scripts/samples.tcl`) |
 | `make sweep` | the amplifier stage's sweep of V1, A1, Av and Td against m and L at every corner, written to `doc/sweep/CORNER.csv`, and the choice of m and L |
-| `make layout` | draws the comparator slice in Magic (`layout/slice.tcl`), checks it with Magic DRC, the kit's KLayout deck and netgen LVS |
+| `make layout` | draws the comparator slice, the sampler and the gate driver in Magic (`layout/slice.tcl`), checks each with Magic DRC, the kit's KLayout deck and netgen LVS; `make draw` only draws |
 | `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `make layout`, `signoff run signoff/slice.toml`, `signoff run signoff/citrine.toml` |
 
 The whole-converter ramp is long: a fast ramp at 0.1 LSB a conversion takes 27 to 30 CPU minutes on one ngspice thread, so CI runs it at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`). `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
@@ -129,5 +131,5 @@ The whole-converter ramp is long: a fast ramp at 0.1 LSB a conversion takes 27 t
 | `scripts/` | Tcl measurements (`ramp.tcl`, `tone.tcl`, `wake.tcl`, `margin.tcl`, `samples.tcl`, shared `codes.tcl`) |
 | `tests/` | tcltest tests with their inputs in `tests/cases/`, controller tests in `tests/rtl/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `layout/` | the slice's Magic script, its DRC and LVS script and the picture script |
+| `layout/` | the Magic script for the slice, sampler and gate driver, their DRC and LVS script and the picture script |
 | `doc/` | design review table, design failures, crossing runs, the sweep's CSVs (written by `scripts/sweep.tcl`) and the slice's picture |
