@@ -50,9 +50,10 @@ XK3 OUT PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * (offset bench, no mismatch). There each stage input also takes charge from its stage output (4 to 5 fF
 * drawn) and from the switch lines of the other stages where they cross it (0.05 to 0.1 fF each), which
 * the schematic does not hold, and the chain settles more slowly. At XD1 2.8, XD2 0.8 and XD3 1.2 um the
-* drawn slice tripped 12.8 mV high at tt and 0.5 mV high at ff_hot; at XD1 1.6 and XD3 0.7 um it trips
-* 0.9 mV high at tt and 3.2 mV low at ff_hot (copies of the bench's run deck). The trim's effect is not
-* linear: 1 um less on XD1 alone moved tt by 8 mV at these sizes. In the schematic alone the dummies
+* drawn slice tripped 12.8 mV high at tt and 0.5 mV high at ff_hot; at XD1 1.6 and XD3 0.7 um it tripped
+* 0.9 mV high at tt and 3.2 mV low at ff_hot (copies of the bench's run deck), and with the gate driver
+* since widened it trips 0.1 and 3.8 mV low (signoff sim signoff/slice.toml offset). The trim's effect is
+* not linear: 1 um less on XD1 alone moved tt by 8 mV at these sizes. In the schematic alone the dummies
 * barely matter, because each stage's release residue is auto-zeroed by the next stage.
 
 * LOCAL CONTROL

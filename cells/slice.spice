@@ -28,7 +28,7 @@ XNO4 P3X P3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XNO5 P3X P2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the series pfets
 XPO4 P3X P3 PO4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series; P3X's rise starts P3L's fall, 0.45 ns at ss_cold drawn at half this
 XPO5 PO4 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series; P3X's rise starts P3L's fall
-XNO6 P3L P3X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ P3L carries 70 to 80 fF drawn (the channel's length, P2 beside it)
+XNO6 P3L P3X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ P3L carries about 110 fF drawn (the channel's length and its own wide drivers)
 XPO6 P3L P3X VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ twice XNO6
 
 * CMPL = CMP AND NOT P3L

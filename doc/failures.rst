@@ -106,10 +106,12 @@ Extracted slice decided late and 44 mV off
    drivers are sized for the drawn loads. The latch now compares stage 3's output with REF, a
    diode-tied copy of one unit of stage 3's leg A, through a pfet input pair (the inputs sit at
    V1, 0.6 to 0.7 V, where an nfet pair had no overdrive at ss_cold), and the dummies are
-   trimmed on the drawn slice (``cells/amp.spice``, DUMMY TRIM). The drawn slice, with the
-   sampler and the gate driver drawn alone, trips 1.0 mV above VREF at tt and 3.4 mV below at
-   ff_hot (``signoff sim signoff/slice.toml offset --corner C --samples 0``), and its 30 samples
-   give 0.96 mV sigma (``signoff run signoff/slice.toml``).
+   trimmed on the drawn slice (``cells/amp.spice``, DUMMY TRIM). Drawn alone, the gate driver
+   let TRKN fall 0.8 ns after TRK; its stages before the last are now about twice as wide. The
+   drawn slice, with the sampler and the gate driver drawn alone, trips 0.1 mV below VREF at tt
+   and 3.8 mV below at ff_hot (``signoff sim signoff/slice.toml offset --corner C --samples 0``),
+   and its 30 samples give 0.81 mV sigma, mean -0.13 mV (``signoff run signoff/slice.toml`` in
+   the clean-clone CI of the commit that made these changes).
 
 Drawn slice too slow at ss_cold (open)
    At ss_cold the drawn slice does not decide in time: with the input 50 mV above VREF, the

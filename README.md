@@ -30,25 +30,27 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 |---|---|---|---|---|---|
 | function_typ, function: gross errors, fast ramp | 0 | 0 | 0 | 0 | `sim ramp_fast C` |
 | fast_missing_codes | 0 | 0 | 0 | 0 | same runs |
-| fast_transitions: worst transition error (bound) | 0.4 LSB | 0.111 LSB | 0.108 LSB | 0.080 LSB | same runs |
+| fast_transitions: worst transition error (bound) | 0.4 LSB | 0.114 LSB | 0.111 LSB | 0.132 LSB | same runs |
 | fast_transitions_stretch (printed, gates nothing) | 0.3 LSB | met | met | met | same runs |
-| slow_missing_codes (outside CI) | 0 | 0 | 0 | 0 | `signoff sim benches/long.toml ramp_slow --corner C` |
-| slow_transitions (outside CI): worst transition error (bound) | 0.4 LSB | 0.142 LSB | 0.132 LSB | 0.130 LSB | same runs |
-| offset_sigma, 30 samples | 5 mV | 0.89 mV (mean -1.46 mV) | | | `make mc` (`sim offset tt --samples 30`) |
+| slow_missing_codes (outside CI, earlier netlists) | 0 | 0 | 0 | 0 | `signoff sim benches/long.toml ramp_slow --corner C` |
+| slow_transitions (outside CI, earlier netlists): worst transition error (bound) | 0.4 LSB | 0.142 LSB | 0.132 LSB | 0.130 LSB | same runs |
+| offset_sigma, 30 samples | 5 mV | 0.88 mV (mean -0.58 mV) | | | `make mc` (`sim offset tt --samples 30`) |
 | wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 5 | 6 | 5 | `sim wake C` |
-| power_fast (analog part only) | 20 mW | 11.0 mW | | | `sim power tt` |
-| power_slow (analog part only) | 7 mW | 4.35 mW | | | `sim power tt` |
-| power_down (analog part only) | 2 uA | 0.145 uA (entered during auto-zero), 0.130 uA (during amplification), read 290 ns after PD | | | `sim power tt` |
-| az_stability: smallest phase margin | 60 deg | 70.3 | 76.6 | 68.5 | `sim az_loop C` |
-| kickback (no row, 3 mV budgeted): shift of transitions 4 / 12, fast mode | | -1.5 / +1.0 mV | -0.5 / +1.5 mV | -2.5 / +1.0 mV | `make kickback` (`signoff sim benches/long.toml kickback_fast --corner C`) |
-| kickback (no row, 3 mV budgeted): shift of transitions 4 / 12, slow mode | | -1.0 / +1.0 mV | -1.5 / +1.5 mV | -1.0 / +0.5 mV | `make kickback` (`kickback_slow`) |
+| power_fast (analog part only) | 20 mW | 12.0 mW | | | `sim power tt` |
+| power_slow (analog part only) | 7 mW | 4.94 mW | | | `sim power tt` |
+| power_down (analog part only) | 2 uA | 0.195 uA (entered during auto-zero), 0.181 uA (during amplification), read 290 ns after PD | | | `sim power tt` |
+| az_stability: smallest phase margin | 60 deg | 70.3 | 76.7 | 68.5 | `sim az_loop C` |
+| kickback (no row, 3 mV budgeted, earlier netlists): shift of transitions 4 / 12, fast mode | | -1.5 / +1.0 mV | -0.5 / +1.5 mV | -2.5 / +1.0 mV | `make kickback` (`signoff sim benches/long.toml kickback_fast --corner C`) |
+| kickback (no row, 3 mV budgeted, earlier netlists): shift of transitions 4 / 12, slow mode | | -1.0 / +1.0 mV | -1.5 / +1.5 mV | -1.0 / +0.5 mV | `make kickback` (`kickback_slow`) |
 | ladder_taps (own row): worst tap error, reference 3.5 to 5.5 Ohm, supply 1.7 and 1.9 V | 3 mV | 2.01 mV | 2.71 mV | 2.13 mV | `sim ladder C` |
 | ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`), run with the first switch (6.9 Ohm) and a 3 to 6 Ohm window |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
 
-`make typ` (0.05 LSB a conversion, 306 conversions, 69 CPU minutes) gives no gross error and a worst transition error of 0.106 LSB at tt, with the transitions 1.5 to 4 mV below their ideal points. Its near-Nyquist tone (31 cycles in 64 conversions, 0.39 V peak) gives codes within 2 of the ideal code of the input at each sampling instant (`signoff sim benches/long.toml tone_fast --corner tt`), as in the first cut; the tone has no row, and SNDR comes from the model. At 0.1 LSB the fast ramp's transitions at tt, from 1 to 15, lie at 0.5470, 0.5970, 0.6470, 0.6970, 0.7470, 0.7971, 0.8471, 0.8971, 0.9470, 0.9970, 1.0470, 1.0970, 1.1470, 1.1970 and 1.2470 V, about 3 mV below their ideal points. At ss_cold they sit 2 to 3 mV above their ideal points and at ff_hot 0.7 to 1.5 mV below. CI on a clean clone (8 cores, nothing else on the machine, with the controller's delays taken from the process) gave worst transition errors of 0.111, 0.109 and 0.163 LSB at tt, ss_cold and ff_hot, took 21.5 minutes of wall time, and spent 19.6 to 20.6 CPU minutes on each fast ramp, 5.6 to 5.9 on each wake run, 7.0 on the power run and 15.8 on the 30 offset samples (about 117 CPU minutes in all). An earlier CI run on a busier machine took 35 minutes and 160 CPU minutes. The fast ramps set the wall time.
+The figures above for the fast ramps, offset, wake, power, az_stability and ladder rows come from the clean-clone CI of the commit that redrew the slice (8 cores, nothing else on the machine): 35.0 minutes of wall time and about 180 CPU minutes, of which 29.1 to 29.7 on each fast ramp, 8.5 to 8.7 on each wake run, 10.4 on the power run, 25.5 on the 30 schematic offset samples and 31.8 on the 30 extracted ones in `signoff/slice.toml`. The latch, the local gates and the gate driver grew for the drawn slice, which slowed each fast ramp from about 20 CPU minutes and took the wall time past the 30 minutes aimed at. Rows marked "earlier netlists" ran before that change and have not been rerun: `make typ` (0.05 LSB a conversion, 306 conversions, 69 CPU minutes) gave no gross error and a worst transition error of 0.106 LSB at tt, and its near-Nyquist tone (31 cycles in 64 conversions, 0.39 V peak) gave codes within 2 of the ideal code of the input at each sampling instant (`signoff sim benches/long.toml tone_fast --corner tt`); the tone has no row, and SNDR comes from the model. In this CI the fast ramp's transitions at tt, from 1 to 15, lie within 3.1 mV of their ideal points (0.5522 to 1.2482 V).
 
-The slow ramps, the kickback runs and `make typ` were made before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm after the crossing runs; at tt that moves tap 1 by less than 0.1 mV and the other taps by less, and the fast ramps in CI run with the wide switch. The slow ramp meets its rows at every corner, but it takes 38 to 39 CPU minutes a corner at 0.1 LSB (`signoff sim benches/long.toml ramp_slow --corner C`), which beside the three fast ramps would take CI to about 270 CPU minutes. CI cuts it, so its rows stay on the pending list. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The converter has also run once on fifteen extracted slices and the extracted gate driver, at tt, outside CI (a scratch configuration that lists the slice and the driver with their layouts; the driver as drawn before its stages were widened): 1 gross error, no missing code and a worst transition error of 0.20 LSB, in 49 CPU minutes. Transitions 3, 4 and 12 sit 7.5, 7.4 and 5.9 mV from their ideal points. That run is not a row; function_typ would miss by the one gross error, and the drawn slice is too slow at ss_cold, so the rows stay on the schematic slice.
+
+The slow ramps, the kickback runs and `make typ` were made before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm after the crossing runs; at tt that moves tap 1 by less than 0.1 mV and the other taps by less, and the fast ramps in CI run with the wide switch. On those netlists the slow ramp met its rows at every corner, but it takes 38 to 39 CPU minutes a corner at 0.1 LSB (`signoff sim benches/long.toml ramp_slow --corner C`), which beside the three fast ramps would take CI to about 300 CPU minutes and past 40 minutes of wall time. CI cuts it, so its rows stay on the pending list. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
 ### Amplifier sizing
 
@@ -58,7 +60,7 @@ The slow ramps, the kickback runs and `make typ` were made before the ladder's p
 
 `make layout` draws the comparator slice in Magic from the kit's device generators (`layout/slice.tcl`), and in the same session the sampler and the gate driver alone, which the offset bench also instantiates (fourteen more samplers, one driver). The slice is 356.9 by 53.2 um (18959 um2), the sampler 690 um2 and the driver 1649 um2. Nfets and MIMs sit in the lower row and pfets in the upper row, each abutting a metal3 channel between them. The plate, the three stage inputs and the latch nodes are quiet nets: each has one track at the bottom of the channel for its nfet and MIM pins and one at the top for its pfet pins, each between VSS shields, joined once on metal4, so that no switching line runs beside them and none of their pin lines crosses the channel. The amplifier's inverters, its switches and dummies, the sampler's gates and the latch's core stand their contacts 1.5 um from the gate. All three cells have 0 errors in Magic's full DRC and in the kit's KLayout deck, and netgen LVS matches each schematic (`make layout`).
 
-`signoff run signoff/slice.toml` ends SIGNOFF PASS: DRC, LVS and capacitance extraction of the three cells, and the extracted slice's offset over 30 fixed-seed samples at tt, 0.82 mV sigma (mean +0.94 mV, -0.80 to +2.56 mV) against 5 mV, with the drawn sampler and gate driver in the bench; the planted layout fault (`tests/faults/layout_joint_open.patch`, an open joint on every quiet net) fails LVS. With no mismatch the extracted slice trips 1.0 mV above VREF at tt and 3.4 mV below at ff_hot; at ss_cold it has not decided when the bench reads D, 2 ns after LAT (`signoff sim signoff/slice.toml offset --corner C --samples 0`). The first drawn slice was 44 mV off and decided late; the causes and the changes to the circuit and the drawing are in `doc/failures.rst`. Among them: the latch now compares stage 3's output with a diode-tied copy of one unit of stage 3 through a pfet input pair, the local gates are sized for their drawn loads, and the dummies are trimmed on the drawn slice. The layout is shown in `doc/slice_layout.png`.
+`signoff run signoff/slice.toml` ends SIGNOFF PASS: DRC, LVS and capacitance extraction of the three cells, and the extracted slice's offset over 30 fixed-seed samples at tt, 0.81 mV sigma (mean -0.13 mV, -2.01 to +1.39 mV) against 5 mV, with the drawn sampler and gate driver in the bench (clean-clone CI); the planted layout fault (`tests/faults/layout_joint_open.patch`, an open joint on every quiet net) fails LVS. With no mismatch the extracted slice trips 0.1 mV below VREF at tt and 3.8 mV below at ff_hot; at ss_cold it has not decided when the bench reads D, 2 ns after LAT (`signoff sim signoff/slice.toml offset --corner C --samples 0`). The first drawn slice was 44 mV off and decided late; the causes and the changes to the circuit and the drawing are in `doc/failures.rst`. Among them: the latch now compares stage 3's output with a diode-tied copy of one unit of stage 3 through a pfet input pair, the local gates and the gate driver are sized for their drawn loads, and the dummies are trimmed on the drawn slice. The layout is shown in `doc/slice_layout.png`.
 
 ### Crossings
 
