@@ -16,7 +16,7 @@ XKR REF PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * (the extracted slice did not regenerate within 2 ns with 140 mV between them) and a pfet pair has 1 V.
 * LAT low resets QA, QB, SA and SB to VSS; LAT high turns on the tail and the side whose input is lower
 * rises first. IN above REF lets QA rise, and D follows QA.
-XNL LATB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the tail and four resets: 0.1 ns fall into 40 fF drawn
+XNL LATB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the tail and four resets: LATB falls in about 0.2 ns into 40 fF drawn at tt
 XPL LATB LAT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XNL: the reset has a whole slot
 XMT TAIL LATB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ twice an input device
 XMA SA REF TAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet pair that it replaces, for the pfet's mobility
@@ -36,7 +36,7 @@ XRSB SB LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * dummy. Two inverters keep D low while the latch is reset, in power-down too.
 XN1A NA QA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half of XN2A, light on the latch node
 XP1A NA QA VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ twice XN1A
-XN2A OUT NA VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ about 60 ps into 30 fF of wire
+XN2A OUT NA VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives D and its wire; twice XN1A
 XP2A OUT NA VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ twice XN2A
 XN1B NB QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as XN1A
 XP1B NB QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ same as XP1A

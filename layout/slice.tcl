@@ -279,7 +279,8 @@ proc place {lower_rail upper_rail} {
         set previous ""
         foreach name [set $row] {
             incr unit
-            # Between two nfets the metal2 is free, so a shield can drop to the rail there.
+            # Between two transistors of a row the channel's metal2 (nfets) and metal4 (pfets) are free: a
+            # shield drops to the rail there, and a quiet net's two tracks meet there.
             set mim [expr {$name ne "DUMMY" && [string match *cap_mim* [lindex [dict get $devices $name] 0]]}]
             if {$previous eq "fet" && !$mim} { lappend ::gaps_$row [expr {$x - $ring_gap / 2.0}] }
             set previous [expr {$mim ? "mim" : "fet"}]
@@ -324,10 +325,10 @@ proc place {lower_rail upper_rail} {
 # The nets that hold a sample or an auto-zeroed gate are quiet nets. Each has two tracks of its own, one
 # at the bottom of the channel for its nfet and MIM pins and one at the top for its pfet pins, each between
 # VSS shield tracks, so that no switching line runs beside it on metal3 and none of its pin lines crosses
-# the channel. One metal4 line between two pfets joins the two tracks. Each crossing of a switching line
-# costs 0.02 to 0.04 fF, and after its stage is released that charge stays on a stage input.
-# The latch's two nodes are kept apart the same way: beside each other on the channel they coupled 14 fF,
-# which the rising node drove into the other against the regeneration.
+# the channel. One metal4 line between two pfets joins the two tracks. In the first drawing each switching
+# line that crossed a stage input left 0.3 to 0.4 fF on it, and after the stage's release that charge stays.
+# The latch's two nodes are kept apart the same way: they coupled 14 fF in the first drawing, which the
+# rising node drove into the other against the regeneration.
 # Other nets whose spans leave half a micron between them share a track.
 # The nets that sit beside a quiet net in a pfet (the sampler's gate lines beside the plate, each stage's
 # output beside its gate) take the tracks just under the top quiet block, so that they too run beside the
