@@ -7,7 +7,7 @@
 * 25 to 30 fF that the drawn slice puts on its output before LAT, and at ss_cold left the latch undecided.
 XHR HR PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.739 as=0.739 pd=5.68 ps=5.68 $ one unit of XH3A
 XPR REF REF HR VDD sky130_fd_pr__pfet_01v8 w=2.55 l=0.25 ad=0.739 as=0.739 pd=5.68 ps=5.68 $ one unit of XP3A
-XNR REF REF FR VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ one unit of XN3A, 20 uA at tt
+XNR REF REF FR VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ one unit of XN3A, so it draws what one unit of stage 3 draws
 XFR FR PDN VSS VSS sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82 $ half of XF3A, as XF3A is to its two units
 XKR REF PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest, holds REF low in power-down
 

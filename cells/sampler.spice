@@ -14,7 +14,7 @@ XNREF VREF CMP OUT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 XPREF VREF CMPB OUT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XPIN
 
 * CMP COMPLEMENT
-XNINV CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the XPREF gate alone, within 0.1 ns of CMPL at ss_cold drawn
+XNINV CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the XPREF gate alone; falls within about 0.2 ns of CMPL's rise at ss_cold, drawn
 XPINV CMPB CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XNINV for a balanced trip point
 
 .ends sampler

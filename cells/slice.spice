@@ -36,6 +36,6 @@ XNO7 CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XPO7 CMPB CMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XNO7
 XNO8 CMPL CMPB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fall only ends amplification
 XNO9 CMPL P3L VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fall only ends amplification
-XPO8 CMPL CMPB PO8 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series, fast rise into the reference gate and 20 fF drawn
-XPO9 PO8 P3L VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series, fast rise into the reference gate and 20 fF drawn
+XPO8 CMPL CMPB PO8 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series, fast rise into the reference gate and 29 fF drawn
+XPO9 PO8 P3L VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series, fast rise into the reference gate and 29 fF drawn
 .ends slice

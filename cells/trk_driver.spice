@@ -1,10 +1,10 @@
 .subckt trk_driver VIN TRK CMP TRKN TRKP VDD VSS
 * VIN is left unconnected. The plain gates stay under 2 kOhm at ss_cold, so TRKN is not bootstrapped.
-* Every net of the drawn driver carries 15 to 30 fF of wire, so the stages before the last are about
-* twice as wide as a schematic alone would need: at the first sizes, TRKN fell 0.8 ns after TRK.
+* The drawn driver's inner nets carry 6 to 25 fF of wire (extracted), so the stages before the last are
+* about twice as wide as a schematic alone would need: at the first sizes, TRKN fell 0.8 ns after TRK.
 
 * CMP COMPLEMENT
-XNCB CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one NAND input and 15 to 20 fF drawn
+XNCB CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one NAND input and 6 fF drawn
 XPCB CMPB CMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XNCB
 
 * TRACK GATE
