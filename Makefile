@@ -18,7 +18,7 @@ $(BUILD)/rtl/citrine_ctrl.vvp: rtl/citrine_ctrl.sv rtl/citrine_ctrl_cosim.sv
 	iverilog -g2012 -o $@ -s citrine_ctrl_cosim rtl/citrine_ctrl_cosim.sv rtl/citrine_ctrl.sv
 
 # TRANSISTOR RUNS
-# The ramps run at 0.05 LSB a conversion here, against 0.1 LSB in CI. Every bench runs even when
+# The ramps run at 0.05 LSB a conversion here, against 0.2 LSB in CI. Every bench runs even when
 # an earlier one misses a row (model_agreement has no model yet), and the target fails at the end.
 RUNS := $(BUILD)/signoff/citrine.sim
 
@@ -31,7 +31,8 @@ corners: rtl
 	  $(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner $$corner -D resolution=fine || status=1; \
 	  grep '^codes' $(RUNS).ramp_$(MODE)/spec/ramp_$(MODE)/$$corner/post.log || status=1; \
 	  $(SIGNOFF) sim $(LONG) tone_$(MODE) --corner $$corner || status=1; \
-	  grep '^codes' $(RUNS).tone_$(MODE)/spec/tone_$(MODE)/$$corner/post.log || status=1; \
+	  grep -E '^(codes|sndr_db|ideal_sndr_db|worst_code_error|wake_worst_code_error)' \
+	    $(RUNS).tone_$(MODE)/spec/tone_$(MODE)/$$corner/post.log || status=1; \
 	done; \
 	exit $$status
 

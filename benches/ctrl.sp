@@ -150,8 +150,9 @@ while burst < 2
     let p2_expected = not(awake) or (s le 1)
     let cmp_expected = awake and (s ge 2)
     let lat_expected = awake and ((s eq 3) or ((s eq 0) and (conversion gt 0)))
-    let strobe = awake and (s eq 1) and (conversion ge 3)
-    if strobe
+    let update = awake and (s eq 1) and (conversion ge 3)
+    let strobe = update and (conversion ge 6)
+    if update
       if burst eq 0
         let code_expected = conversion - 3
         if code_expected gt 15

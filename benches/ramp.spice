@@ -1,9 +1,11 @@
 * SLOW RAMP
-* 0.525 V to 1.275 V at one step a conversion, once the converter has woken
+* 0.525 V to 1.275 V at one step a conversion. PD is released at 20 ns, and the first strobed
+* conversion samples about 16 CLK periods later, 6 conversions in fast mode and 4.5 in slow mode
+* from the start, so the ramp starts there.
 .param tconv={4*tclk}
 .param vstart=0.525 vstop=1.275
 .param nconv={nint((vstop - vstart)/step)}
-.param tstart={8*tconv}
+.param tstart={6*tconv}
 .param tstop={tstart + (nconv + 4)*tconv}
 VIN vin_src 0 PWL(0 {vstart} {tstart} {vstart} {tstart + nconv*tconv} {vstop})
 VPD pd_src 0 PWL(0 {vdd} 20n {vdd} 20.05n 0)

@@ -1,4 +1,4 @@
-citrine-flash ramp, fast mode (100 MS/s), 0.1 LSB a conversion
-.param tclk=2.5n fast=1 step=5m
+citrine-flash ramp, fast mode (100 MS/s), 0.2 LSB a conversion
+.param tclk=2.5n fast=1 step=10m
 .include benches/ramp.spice
 .end

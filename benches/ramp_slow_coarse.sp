@@ -1,4 +1,4 @@
-citrine-flash ramp, slow mode (25 MS/s), 0.1 LSB a conversion
-.param tclk=10n fast=0 step=5m
+citrine-flash ramp, slow mode (25 MS/s), 0.2 LSB a conversion
+.param tclk=10n fast=0 step=10m
 .include benches/ramp.spice
 .end

@@ -27,7 +27,9 @@ First review
      - ``sim kickback tt``: transition 4 moves by -17.5 mV and transition 12 by +17.5 mV when the
        other CMP gates close, against 3 mV budgeted. The fast ramp at tt shows the same pattern at
        full size: transitions move by up to -56 mV below mid-scale and +56 mV above, 14 gross
-       errors, worst 1.13 LSB. Open, and the main failure of this cut.
+       errors, worst 1.13 LSB. The 2 kOhm string did not hold; the reference path was redesigned
+       under F2 (600 Ohm string, 4.4 pF a tap, 5 Ohm reference), whose row gives the kickback
+       benches and ramps that close it.
    * - R2
      - ss_cold, input near mid-scale: the plain transmission gate is nearly off, so a tone is
        sampled early at mid-scale.
@@ -119,8 +121,9 @@ Second review
      - high
      - VALID is a strobe of exactly one CLK period (slot s1) per new code. PD clears it
        asynchronously, and each code carries a flag that its conversion ran whole after wake.
-     - ``sh tests/rtl/run.sh``: "first strobe after a whole post-wake conversion, one period
-       each" passes. ``sim wake tt`` counts only strobes and expects the input's own code.
+     - ``sh tests/rtl/run.sh``: "CODE from the first whole post-wake conversion, first strobe at
+       the seventh sample clock" passes. ``sim wake C`` reads CODE at every sample clock, expects
+       the input's own code and counts the strobes that carry another (H9).
    * - S2
      - The power rows leave out the controller, which ngspice does not simulate.
      - high
@@ -319,6 +322,47 @@ transistor netlist was simulated for this review.
      - low
      - The surge is stated in the interface table.
      - ``sim wake C``: codes right from the fifth sample clock at tt and ff_hot and from the sixth at ss_cold, against 8.
+
+Review of the drawn slice and the CI plan
+-----------------------------------------
+
+Findings H7 to H9 of "Design review of the architecture", section "Review of the drawn slice and
+the CI plan". H1 to H6 concern the drawn slice and are not closed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - H7
+     - The slow rows were never measured in CI, and the CI budget was set too tight.
+     - high
+     - CI ramps at 0.2 LSB a conversion in both modes (75 steps, 85 conversions with lead-in and
+       latency), with each transition's error printed as its bound; the lead-in is six
+       conversions in place of eight. ``make typ`` and ``make corners`` keep 0.05 LSB.
+     - CI_H7
+   * - H8
+     - The transistor tone had no SNDR, and its worst code error was the first strobe after the
+       release.
+     - medium
+     - ``scripts/tone.tcl`` fits a sine of the known frequency (31 cycles in 64 conversions) to
+       the last 64 conversions, prints ``sndr_db`` with ``ideal_sndr_db`` (the same fit to the
+       ideal codes of the sampled input), and reports the wake conversions before the record
+       apart. Tested on a known sine, an ideal quantiser (25.80 dB), half amplitude, reversed
+       code bits and inverted codes, and garbled input.
+     - TONE_H8
+   * - H9
+     - VALID strobed codes that were not yet settled after wake.
+     - high
+     - CODE follows every conversion from the fourth sample clock, but VALID skips the first
+       three codes and first rises at the seventh sample clock, 32 ns after the string closes,
+       about seven of the taps' time constants at ss_cold. Holding the taps at their levels
+       through power-down was not chosen, because leakage moves them over a long sleep.
+     - WAKE_H9
 
 Simulation accuracy
 -------------------

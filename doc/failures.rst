@@ -159,6 +159,14 @@ Fast ramp cut by its own time-out in CI
    failed. A ramp takes 27 to 32 CPU minutes, so its time-out is now 90 minutes, and the wake and
    power benches have 30 (9 to 10 CPU minutes each).
 
+Slow ramps cut from CI
+   At 0.1 LSB a conversion a slow ramp took 38 to 39 CPU minutes and a fast one 24 to 30, and the
+   CI time aim (about 240 CPU minutes) left no room for the slow ones, so their rows were never
+   measured in CI. The same CI also took 2.2 times longer on another machine. CI now ramps at
+   0.2 LSB a conversion in both modes (75 steps) and prints each transition's error as its bound,
+   which can only read worse than the truth, and the ramp's lead-in is cut from eight conversions
+   to six, where the first strobed conversion samples in fast mode. ``make typ`` and ``make corners`` keep 0.05 LSB.
+
 Ramp measurement read the input inside the sampling gates' kick
    As TRKN falls, the fifteen sampling gates kick the input pin about 30 mV low for some 140 ps,
    and the first ramp measurement read the pin exactly at TRK's falling crossing, so every input
@@ -172,6 +180,19 @@ Co-simulation stopped by a time reversal
    rejected, and Icarus cannot step back. A longer input bridge delay (50 ps) made it worse; PD and
    the clock enable now have 500 ps edges in the wake and power benches, and the wake bench runs
    through at tt, ss_cold and ff_hot, alone and in CI.
+
+Co-simulated controller took one CLK edge too many (open)
+   One near-Nyquist tone in fast mode at ss_cold (``signoff sim benches/long.toml tone_fast
+   --corner ss_cold``, run with seven other simulations on eight cores) stopped in its
+   measurement: from about 222 ns on, every phase came one CLK period early and one TRK pulse was
+   missing, as if the controller had seen an extra CLK edge, and a strobe then had no sampling
+   instant to pair with. ngspice printed no time reversal and no queue warning. The same deck
+   with more nodes saved, rerun with fewer simulations beside it, showed a clean CLK at the
+   controller's input bridge and no such step, and so did the whole bench rerun. The cause is
+   not found. The run was not reproducible, which points to the co-simulation with Icarus
+   rather than the circuit. The measurement fails on such a run instead of pairing codes with
+   the wrong instants, so a bench hit by it fails and is rerun. Moving the co-simulation to a
+   compiled Verilator model, which runs in ngspice's own thread, is the next step if it recurs.
 
 No CPU time in the run logs
    ``rusage totaltime`` prints nothing in batch mode, so the first runs left no CPU record. The
@@ -198,6 +219,18 @@ Bubble correction one code off next to the transition
    A 3-input majority restores the code exactly only when at least two correct bits separate the
    bubble from the transition; with one bit between, it leaves a one-code error. This is a
    property of the correction, and the test expects it.
+
+VALID strobed codes before the taps had settled
+   The ladder is open at its REFN end in power-down, so every tap starts a burst at REFP and
+   settles through the string with a time constant of about 4 ns (R C_tot / pi^2 by hand, 4.6 ns
+   at ss_cold). VALID used to strobe from the fourth sample clock after a release, with the code
+   of the first conversion, sampled about 2.5 ns after the string closed. A 0.90 V input then came out
+   as codes 5, 7 and 7 before settling on 8 at tt, and as 4 first at ss_cold, while the wake row
+   only counted from the fifth or sixth sample clock. A receiver that trusts VALID would have set
+   its gain from those codes. CODE still follows every conversion from the fourth sample clock,
+   but VALID now skips the first three codes and first rises at the seventh sample clock, with
+   the fourth conversion, sampled 32 ns after the string closed. Keeping the taps at their levels
+   through power-down was not chosen, because leakage would move them over a long sleep anyway.
 
 Controller deck at a 10 ps step
    At a 10 ps step the controller deck printed "incomplete or empty netlist" and 174 false phase

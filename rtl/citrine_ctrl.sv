@@ -132,13 +132,26 @@ module citrine_ctrl (
 
   // CODE AND STROBE
 
+  // CODE follows every conversion that ran whole after wake, but VALID skips
+  // the first three. The ladder is open in power-down, so its taps start at
+  // REFP and settle through the string with a time constant of about 4 ns
+  // (4.6 ns at ss_cold); the fourth conversion samples 32 ns after the string
+  // closes, and its strobe comes at the seventh sample clock.
+  localparam logic [1:0] UNSTROBED = 2'd3;
+
+  logic [1:0] skipped;  // codes put out since wake without a strobe
+
   always_ff @(posedge CLK or negedge clear_n)
     if (!clear_n) begin
-      CODE  <= 4'd0;
-      VALID <= 1'b0;
+      CODE    <= 4'd0;
+      VALID   <= 1'b0;
+      skipped <= 2'd0;
     end else begin
-      VALID <= starts_s1 && binary_ok;
-      if (starts_s1 && binary_ok) CODE <= binary;
+      VALID <= starts_s1 && binary_ok && skipped == UNSTROBED;
+      if (starts_s1 && binary_ok) begin
+        CODE <= binary;
+        if (skipped != UNSTROBED) skipped <= skipped + 2'd1;
+      end
     end
 
 endmodule

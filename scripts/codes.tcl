@@ -56,11 +56,13 @@ proc codes::number_option {options name} {
 }
 
 # Options shared by the converter measurements; returns vdd, latency, vlow, lsb, bits, lead, top
-# and path. The lead is in seconds.
-proc codes::converter_options {arguments default_name} {
-    set options [parse_options $arguments {vdd "" latency 3 vlow 0.5 lsb 0.05 bits 4 lead 0.2e-9}]
+# and path. The lead is in seconds. A measurement's own number options, given as a dict of
+# defaults in extra, are checked as numbers and returned too.
+proc codes::converter_options {arguments default_name {extra {}}} {
+    set options [parse_options $arguments \
+            [dict merge {vdd "" latency 3 vlow 0.5 lsb 0.05 bits 4 lead 0.2e-9} $extra]]
     set settings [dict create vdd [vdd_option $options]]
-    foreach name {latency vlow lsb bits lead} {
+    foreach name [list latency vlow lsb bits lead {*}[dict keys $extra]] {
         dict set settings $name [number_option $options $name]
     }
     set lsb [dict get $settings lsb]

@@ -1,8 +1,13 @@
 source [file join [file dirname [file normalize [info script]]] codes.tcl]
 
 # OPTIONS
-set options [codes::parse_options $argv {vdd "" expect ""}]
+set options [codes::parse_options $argv {vdd "" expect "" latency 3}]
 set vdd [codes::vdd_option $options]
+set latency [dict get $options latency]
+if {![regexp {^[0-9]+$} $latency] || ![string is integer -strict $latency]} {
+    codes::fail "-latency must be a whole number of sample clocks, not '$latency'"
+}
+scan $latency %d latency
 set path [codes::data_path $options wake.dat]
 set half [expr {$vdd / 2.0}]
 
@@ -16,6 +21,14 @@ set clock_edges [codes::crossings $times [dict get $columns clk] $half rise]
 set strobes [codes::strobes $columns $vdd]
 if {[llength $releases] == 0} {
     codes::fail "PD never falls through $half V: no wake to judge"
+}
+set period ""
+if {[llength $clock_edges] >= 2} {
+    set spacings {}
+    foreach earlier [lrange $clock_edges 0 end-1] later [lrange $clock_edges 1 end] {
+        lappend spacings [expr {$later - $earlier}]
+    }
+    set period [codes::median $spacings]
 }
 
 # EXPECTED CODES
@@ -35,7 +48,9 @@ if {[dict get $options expect] ne ""} {
 }
 
 # WAKE COUNT PER WINDOW
+set figures {}
 set worst 0
+set unsettled_total 0
 set window 0
 foreach release $releases {
     incr window
@@ -46,29 +61,57 @@ foreach release $releases {
             break
         }
     }
+    set rises {}
+    foreach edge $clock_edges {
+        if {$edge > $release} {
+            lappend rises $edge
+        }
+    }
 
-    # Sample clock of each strobe: CLK rises since the release, four to a sample clock.
-    set readings {}
+    # Strobes and their sample clocks
+    set strobed {}
     foreach strobe $strobes {
         lassign $strobe rise middle
         if {$rise <= $release || $rise >= $close} {
             continue
         }
-        set edges 0
-        foreach edge $clock_edges {
-            if {$edge > $release && $edge <= $rise} {
-                incr edges
+        set count 0
+        foreach edge $rises {
+            if {$edge <= $rise} {
+                incr count
             }
         }
-        set sample [expr {($edges + 3) / 4}]
-        lappend readings [list $sample [codes::code_at $columns $vdd 4 $middle]]
+        lappend strobed [list [expr {($count + 3) / 4}] [codes::code_at $columns $vdd 4 $middle]]
     }
-    if {[llength $readings] < 4} {
+    if {[llength $strobed] < 4} {
         codes::fail [format "the window released at %.4g s has %d strobes, at least 4 are needed" \
-                $release [llength $readings]]
+                $release [llength $strobed]]
     }
 
-    # Walk back from the last strobe while the code holds its final value. A window that ends on
+    # Code at every sample clock
+    # CODE is read between rises 4j and 4j+1, after an update at any of rises 4j-3 to 4j. When
+    # rise 4j+1 does not come before the window closes, CLK may have stopped, so the reading is
+    # taken half a median period after rise 4j instead.
+    set readings {}
+    for {set sample [expr {$latency + 1}]} {4 * $sample <= [llength $rises]} {incr sample} {
+        set rise [lindex $rises [expr {4 * $sample - 1}]]
+        set next [lindex $rises [expr {4 * $sample}]]
+        if {$next ne "" && $next < $close} {
+            set instant [expr {($rise + $next) / 2.0}]
+        } else {
+            set instant [expr {$rise + $period / 2.0}]
+        }
+        if {$instant >= $close} {
+            break
+        }
+        lappend readings [list $sample [codes::code_at $columns $vdd 4 $instant]]
+    }
+    if {[llength $readings] == 0} {
+        codes::fail [format "the window released at %.4g s has no code to read from sample clock %d on" \
+                $release [expr {$latency + 1}]]
+    }
+
+    # Walk back from the last reading while the code holds its final value. A window that ends on
     # another code than the expected one has not settled, and counts one sample clock past its end.
     set steady [lindex $readings end 1]
     set settled [lindex $readings end 0]
@@ -86,11 +129,25 @@ foreach release $releases {
         }
         set settled $sample
     }
-    codes::report wake_samples_$window $settled
-    codes::report steady_code_$window $steady
-    if {$settled > $worst} {
-        set worst $settled
+
+    # Strobes off the steady code
+    set unsettled 0
+    foreach pair $strobed {
+        if {[lindex $pair 1] != $steady} {
+            incr unsettled
+        }
     }
+
+    lappend figures wake_samples_$window $settled steady_code_$window $steady \
+            unsettled_strobes_$window $unsettled first_strobe_$window [lindex $strobed 0 0]
+    set worst [expr {max($worst, $settled)}]
+    incr unsettled_total $unsettled
 }
 
+# RESULTS
+# Figures go out only when every window could be judged.
+foreach {name value} $figures {
+    codes::report $name $value
+}
 codes::report wake_samples $worst
+codes::report unsettled_strobes $unsettled_total

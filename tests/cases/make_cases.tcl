@@ -241,30 +241,76 @@ conversion_run [file join $here ramp_stuck.dat] {0.6 0.8 1.0 1.2} {0 0 0 0}
 # A single conversion gives one sampling instant per latency.
 conversion_run [file join $here ramp_short.dat] {0.7} {4} latency 0
 
-# A near-Nyquist tone with code errors of +2 and -3, then the other way round.
-proc tone_levels {} {
+# NEAR-NYQUIST TONE
+# The tone of benches/tone.spice: 31 cycles in 64 conversions about 0.9 V. Most runs hold four
+# wake conversions of a DC input and then a record of 64 conversions of the 0.39 V tone. The wake
+# input is 0.905 V, the middle of code 8; the bench holds 0.9 V, which is the transition from 7 to 8.
+proc tone_levels {peak count} {
     set levels {}
-    for {set n 0} {$n < 40} {incr n} {
-        lappend levels [expr {0.9 + 0.38 * sin(3.14159265358979 * 0.9 * $n + 0.3)}]
+    for {set n 0} {$n < $count} {incr n} {
+        lappend levels [expr {0.9 + $peak * sin(2.0 * 3.14159265358979 * 31.0 * $n / 64.0 + 0.3)}]
     }
     return $levels
 }
-set levels [tone_levels]
-set codes [lmap vin $levels {ideal $vin}]
-lset codes 2 [expr {[lindex $codes 2] + 2}]
-lset codes 11 [expr {[lindex $codes 11] - 3}]
-conversion_run [file join $here tone_a.dat] $levels $codes
-set codes [lmap vin $levels {ideal $vin}]
-lset codes 2 [expr {[lindex $codes 2] - 3}]
-lset codes 11 [expr {[lindex $codes 11] + 2}]
-conversion_run [file join $here tone_b.dat] $levels $codes
-conversion_run [file join $here tone_exact.dat] $levels [lmap vin $levels {ideal $vin}]
-conversion_run [file join $here tone_glitch.dat] $levels [lmap vin $levels {ideal $vin}] glitch $kick
+set tone_wake {0.905 0.905 0.905 0.905}
+set tone_record [tone_levels 0.39 64]
+set tone_all [concat $tone_wake $tone_record]
+set tone_exact [lmap vin $tone_all {ideal $vin}]
+
+# Code errors of +2 and -3 at conversions 2 and 11 of the record, then the other way round.
+set tone_codes $tone_exact
+lset tone_codes 6 [expr {[lindex $tone_codes 6] + 2}]
+lset tone_codes 15 [expr {[lindex $tone_codes 15] - 3}]
+conversion_run [file join $here tone_a.dat] $tone_all $tone_codes
+set tone_codes $tone_exact
+lset tone_codes 6 [expr {[lindex $tone_codes 6] - 3}]
+lset tone_codes 15 [expr {[lindex $tone_codes 15] + 2}]
+conversion_run [file join $here tone_b.dat] $tone_all $tone_codes
+conversion_run [file join $here tone_exact.dat] $tone_all $tone_exact
+conversion_run [file join $here tone_glitch.dat] $tone_all $tone_exact glitch $kick
+
+# The last wake conversion 5 codes off (code 3) and the first of the record 2 codes off.
+set tone_codes $tone_exact
+lset tone_codes 3 3
+lset tone_codes 4 [expr {[lindex $tone_codes 4] + 2}]
+conversion_run [file join $here tone_wake.dat] $tone_all $tone_codes
+
+# Ideal codes of a tone of half the peak, 0.195 V.
+set tone_half [concat $tone_wake [tone_levels 0.195 64]]
+conversion_run [file join $here tone_half.dat] $tone_half [lmap vin $tone_half {ideal $vin}]
+
+# Ideal codes with their bits wired in reverse order (bit 0 for bit 3, bit 1 for bit 2), and ideal
+# codes inverted (15 - code).
+proc reverse_bits {code} {
+    expr {(($code & 1) << 3) | (($code & 2) << 1) | (($code & 4) >> 1) | (($code & 8) >> 3)}
+}
+conversion_run [file join $here tone_swapped.dat] $tone_all [lmap code $tone_exact {reverse_bits $code}]
+conversion_run [file join $here tone_inverted.dat] $tone_all [lmap code $tone_exact {expr {15 - $code}}]
+
+# A record alone, on the tone's input, whose codes are a known sine with a third harmonic, rounded:
+# round(7.5 + 6 sin(theta) + 0.8 sin(3 theta)), theta = 2 pi 31 n / 64 + 1.1 (tests/tone.test
+# computes the same codes).
+set tone_codes {}
+for {set n 0} {$n < 64} {incr n} {
+    set theta [expr {2.0 * 3.14159265358979 * 31.0 * $n / 64.0 + 1.1}]
+    lappend tone_codes [expr {int(round(7.5 + 6.0 * sin($theta) + 0.8 * sin(3.0 * $theta)))}]
+}
+conversion_run [file join $here tone_sine.dat] $tone_record $tone_codes
+
+# Ideal codes of 63 conversions of the tone alone: one short of a record.
+set tone_short [lrange $tone_record 0 62]
+conversion_run [file join $here tone_short.dat] $tone_short [lmap vin $tone_short {ideal $vin}]
+
+# Records that no sine fits: every code 8, which the fit matches with no residual, and codes
+# alternating 7 and 8, which hold nothing at 31 cycles.
+conversion_run [file join $here tone_flat.dat] $tone_record [lrepeat 64 8]
+conversion_run [file join $here tone_alternate.dat] $tone_record [lrepeat 32 7 8]
 
 # WAKE RUNS
 
-# Each window is {start length codes first}: PD falls at start, CLK rises 1 ns later and every
-# 2.5 ns after, and the strobes come on every fourth CLK edge from edge first. PD rises again at
+# Each window is {start length codes first strobed}: PD falls at start, CLK rises 1 ns later and
+# every 2.5 ns after, and the codes change on every fourth CLK edge from edge first. VALID strobes
+# the changes from edge strobed on, or all of them when strobed is left out. PD rises again at
 # start + length, except after the last window, where the data end instead.
 proc wake_run {path windows args} {
     set settings [dict merge {vdd 1.8 clock 2.5e-9 edge 50e-12} $args]
@@ -273,7 +319,10 @@ proc wake_run {path windows args} {
             code1 {{0 0}} code2 {{0 0}} code3 {{0 0}}]
     set remaining [llength $windows]
     foreach window $windows {
-        lassign $window start length codes first
+        lassign $window start length codes first strobed
+        if {$strobed eq ""} {
+            set strobed $first
+        }
         incr remaining -1
         set end [expr {$start + $length}]
         dict lappend signals pd [list $start $vdd] [list [expr {$start + $edge}] 0] [list $end 0]
@@ -289,11 +338,13 @@ proc wake_run {path windows args} {
         set old 0
         set number $first
         foreach code $codes {
-            set strobe [expr {$start + 1e-9 + ($number - 1) * $clock + 0.1e-9}]
-            set points [dict get $signals valid]
-            add_pulse points $strobe $clock $edge $vdd
-            dict set signals valid $points
-            add_code_change signals $strobe $old $code $edge $vdd
+            set update [expr {$start + 1e-9 + ($number - 1) * $clock + 0.1e-9}]
+            if {$number >= $strobed} {
+                set points [dict get $signals valid]
+                add_pulse points $update $clock $edge $vdd
+                dict set signals valid $points
+            }
+            add_code_change signals $update $old $code $edge $vdd
             set old $code
             incr number 4
         }
@@ -316,6 +367,29 @@ wake_run [file join $here wake_b.dat] [list [list 10e-9 85e-9 $fast 11] [list 12
 
 # A window with three strobes.
 wake_run [file join $here wake_few.dat] [list [list 10e-9 110e-9 $slow 13] [list 150e-9 50e-9 {4 4 4} 11]]
+
+# Codes change at every sample clock from 4 (CLK edge 16). Window 1 settles at sample clock 6 and
+# is strobed from 7, window 2 settles at 5 and is strobed from 6.
+wake_run [file join $here wake_early.dat] [list [list 10e-9 110e-9 {2 11 6 6 6 6 6} 16 28] \
+        [list 150e-9 110e-9 {13 5 5 5 5 5 5} 16 24]]
+
+# The first window strobes four codes before settling at sample clock 8. The second shows code 1
+# unstrobed at sample clock 4 and strobes one more before settling at 6. Then the other way round,
+# and then the first order again with every change and strobe three CLK edges earlier.
+set four_unsettled {3 7 5 12 9 9 9}
+set one_unsettled {1 6 4 4 4 4 4}
+wake_run [file join $here wake_unsettled_a.dat] [list [list 10e-9 110e-9 $four_unsettled 16 16] \
+        [list 150e-9 110e-9 $one_unsettled 16 20]]
+wake_run [file join $here wake_unsettled_b.dat] [list [list 10e-9 110e-9 $one_unsettled 16 20] \
+        [list 150e-9 110e-9 $four_unsettled 16 16]]
+wake_run [file join $here wake_unsettled_shift.dat] [list [list 10e-9 110e-9 $four_unsettled 13 13] \
+        [list 150e-9 110e-9 $one_unsettled 13 17]]
+
+# Window 2 ends after CLK edge 15, so it holds no sample clock from 4 on.
+wake_run [file join $here wake_short.dat] [list [list 10e-9 110e-9 $slow 13] [list 150e-9 40e-9 {7 7 7 7} 1]]
+
+# CLK stops at edge 16 of window 1, which changes to code 9 there, and starts again in window 2.
+wake_run [file join $here wake_stop.dat] [list [list 10e-9 42e-9 {7 7 7 9} 4] [list 90e-9 85e-9 $fast 11]]
 
 # PD never falls.
 write_signals [file join $here wake_nopd.dat] {pd clk valid code0 code1 code2 code3} \

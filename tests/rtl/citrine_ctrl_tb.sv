@@ -61,7 +61,8 @@ module citrine_ctrl_tb;
 
   // The slices regenerate on LAT rise and reset on LAT fall. The model drives
   // D for each conversion and queues the code that CODE must show, with its
-  // tolerance and the release edge of its strobe.
+  // tolerance, the release edge at which CODE takes it and whether VALID
+  // strobes it there. The first three codes after a release are not strobed.
   localparam int RAMP = 0, BUBBLE = 1, UNKNOWN_BIT = 2, LATE_BIT = 3, STEADY = 4;
 
   int          input_mode = RAMP;
@@ -71,7 +72,9 @@ module citrine_ctrl_tb;
   int          seed = 1;
   int          expected_codes[$];
   int          tolerances[$];
-  int          strobe_edges[$];
+  int          update_edges[$];
+  bit          strobed[$];
+  int          wake_conversions = 0;
   logic [15:1] pattern;
   int          late_bit;
 
@@ -131,7 +134,9 @@ module citrine_ctrl_tb;
 
     expected_codes.push_back(code);
     tolerances.push_back(tolerance);
-    strobe_edges.push_back(released_edges + 10);
+    update_edges.push_back(released_edges + 10);
+    strobed.push_back(wake_conversions >= 3);
+    wake_conversions++;
 
     #300 D = pattern;
     if (late_bit != 0) begin
@@ -179,7 +184,7 @@ module citrine_ctrl_tb;
     if (released_edges == 3) legb_expected = fast_at_edge;
     slot       = (released_edges - 3) % 4;
     conversion = (released_edges - 3) / 4;
-    strobe     = slot == 1 && conversion >= 3;
+    strobe     = slot == 1 && conversion >= 6;
 
     expect_level("TRK", TRK, slot == 0);
     expect_level("P1", P1, slot == 0);
@@ -192,29 +197,30 @@ module citrine_ctrl_tb;
     expect_level("VALID", VALID, strobe);
 
     // Scoreboard
-    if (strobe_edges.size() > 0 && strobe_edges[0] < released_edges) begin
-      error($sformatf("no strobe for code %0d due at release edge %0d", expected_codes[0], strobe_edges[0]));
-      void'(expected_codes.pop_front());
-      void'(tolerances.pop_front());
-      void'(strobe_edges.pop_front());
+    if (update_edges.size() > 0 && update_edges[0] < released_edges) begin
+      error($sformatf("CODE never took code %0d due at release edge %0d", expected_codes[0], update_edges[0]));
+      pop_code();
     end
-    if (VALID === 1'b1) begin
-      strobes++;
-      if (strobe_edges.size() == 0) begin
-        error($sformatf("strobe with CODE %0d and no conversion behind it", CODE));
-      end else begin
-        if (strobe_edges[0] != released_edges)
-          error($sformatf("strobe at release edge %0d, due at %0d", released_edges, strobe_edges[0]));
-        if (CODE > expected_codes[0] + tolerances[0] || CODE + tolerances[0] < expected_codes[0])
-          error($sformatf("CODE %0d for input code %0d", CODE, expected_codes[0]));
-        void'(expected_codes.pop_front());
-        void'(tolerances.pop_front());
-        void'(strobe_edges.pop_front());
-      end
+    if (VALID === 1'b1) strobes++;
+    if (update_edges.size() > 0 && update_edges[0] == released_edges) begin
+      if (CODE > expected_codes[0] + tolerances[0] || CODE + tolerances[0] < expected_codes[0])
+        error($sformatf("CODE %0d for input code %0d", CODE, expected_codes[0]));
+      if (VALID !== strobed[0])
+        error($sformatf("VALID is %b with code %0d, which is %0sstrobed", VALID, expected_codes[0],
+                        strobed[0] ? "" : "not "));
+      pop_code();
       code_held = CODE;
-    end else if (CODE !== code_held) begin
-      error($sformatf("CODE moved to %b without a strobe", CODE));
+    end else begin
+      if (VALID === 1'b1) error($sformatf("strobe with CODE %0d and no conversion behind it", CODE));
+      if (CODE !== code_held) error($sformatf("CODE moved to %b with no conversion behind it", CODE));
     end
+  endtask
+
+  task automatic pop_code;
+    void'(expected_codes.pop_front());
+    void'(tolerances.pop_front());
+    void'(update_edges.pop_front());
+    void'(strobed.pop_front());
   endtask
 
   always @(posedge CLK) begin
@@ -227,8 +233,10 @@ module citrine_ctrl_tb;
   always @(posedge PD or negedge RST_N) begin
     expected_codes.delete();
     tolerances.delete();
-    strobe_edges.delete();
-    code_held = 4'd0;
+    update_edges.delete();
+    strobed.delete();
+    code_held        = 4'd0;
+    wake_conversions = 0;
   end
 
   // MONITORS
@@ -300,7 +308,7 @@ module citrine_ctrl_tb;
     begin_case("PD with CLK stopped reaches power-down in every slot");
     for (int slot = 0; slot < 4; slot++) begin
       wake(1'b1, 2500);
-      run_conversions(4);
+      run_conversions(7);
       clock(slot);
       if (slot == 1 && VALID !== 1'b1) error("no strobe to cut short");
       #(half_period / 3) PD = 1'b1;
@@ -320,19 +328,23 @@ module citrine_ctrl_tb;
     power_down();
     end_case();
 
-    // No stale code after wake
-    begin_case("first strobe after a whole post-wake conversion, one period each");
+    // No stale code after wake, and no strobe before the taps settle
+    begin_case("CODE from the first whole post-wake conversion, first strobe at the seventh sample clock");
     input_mode  = STEADY;
     steady_code = 9;
     wake(1'b1, 2500);
-    run_conversions(3);
+    run_conversions(7);
     power_down();
     #400 D = thermometer(9);
     steady_code = 4;
     wake(1'b1, 2500);
     strobes_before = strobes;
     clock(15);
-    if (VALID !== 1'b0 || strobes != strobes_before) error("strobe before the first post-wake conversion reached CODE");
+    if (CODE !== 4'd0) error($sformatf("CODE %0d before the first post-wake conversion reached it", CODE));
+    clock(1);
+    if (VALID !== 1'b0 || CODE !== 4'd4) error($sformatf("VALID %b and CODE %0d at sample clock 4, not 0 and 4", VALID, CODE));
+    clock(11);
+    if (strobes != strobes_before) error("strobe before the seventh sample clock");
     clock(1);
     if (VALID !== 1'b1 || CODE !== 4'd4) error($sformatf("first strobe missing or CODE %0d, not 4", CODE));
     clock(1);
@@ -363,12 +375,12 @@ module citrine_ctrl_tb;
     conversion_count = 0;
     wake(1'b1, 2500);
     strobes_before = strobes;
-    run_conversions(16 + 3);
+    run_conversions(16 + 6);
     if (strobes - strobes_before != 16) error($sformatf("%0d strobes for 16 codes", strobes - strobes_before));
     power_down();
     wake(1'b0, 10000);
     conversion_count = 0;
-    run_conversions(16 + 3);
+    run_conversions(16 + 6);
     power_down();
     end_case();
 

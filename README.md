@@ -78,7 +78,7 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 | RST_N | in | asynchronous reset of the controller, active low |
 | PD | in | 1 puts the converter in power-down at once, with or without CLK |
 | FAST | in | 1 selects 100 MS/s and leg B; read at each release from power-down |
-| CODE[3:0], VALID | out | one code a sample clock; VALID is a one-period strobe |
+| CODE[3:0], VALID | out | one code a sample clock, three sample clocks after its sampling instant; VALID is a one-period strobe. After a release from power-down, CODE follows the conversions from the fourth sample clock (the 16th CLK rise after PD falls), and VALID first rises at the seventh (the 28th CLK rise) with the fourth conversion's code. The first three codes are not strobed, because the taps start at REFP after power-down and are still settling |
 | VDD, VSS | | 1.7 to 1.9 V |
 
 The ramp measurement reads the input pin 0.2 ns and 0.4 ns ahead of each sampling instant and extrapolates to the instant, because the fifteen sampling gates kick the pin about 30 mV low for some 140 ps as TRKN falls.
