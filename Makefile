@@ -65,8 +65,12 @@ draw:
 	    $(CURDIR)/layout/slice.tcl < /dev/null > draw.log 2>&1
 	grep -E "^(slice|sampler|trk_driver):" $(BUILD)/layout/draw.log
 
+# The quiet nets' capacitance is printed beside the targets of the redraw, which the present
+# drawing misses, so a miss does not fail the target.
 layout: draw
 	cd $(BUILD)/layout && sh $(CURDIR)/layout/check.sh
+	$(SIGNOFF) extract signoff/slice.toml slice
+	tclsh scripts/netcap.tcl $(BUILD)/extracted/slice.spice
 
 # TESTS
 test-scripts:

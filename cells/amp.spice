@@ -47,7 +47,7 @@ XK3 OUT PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 
 * DUMMY TRIM
 * The dummies XD1 to XD3 are sized on the drawn slice, extracted with the drawn sampler and gate driver
-* (offset bench, no mismatch). There each stage input also takes charge from its stage output (4 to 5 fF
+* (offset bench, no mismatch). There each stage input also takes charge from its stage output (4.7 to 6.3 fF
 * drawn) and from the switch lines of the other stages where they cross it (0.05 to 0.1 fF each), which
 * the schematic does not hold, and the chain settles more slowly. At XD1 2.8, XD2 0.8 and XD3 1.2 um the
 * drawn slice tripped 12.8 mV high at tt and 0.5 mV high at ff_hot; at XD1 1.6 and XD3 0.7 um it tripped

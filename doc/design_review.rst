@@ -326,8 +326,9 @@ transistor netlist was simulated for this review.
 Review of the drawn slice and the CI plan
 -----------------------------------------
 
-Findings H7 to H9 of "Design review of the architecture", section "Review of the drawn slice and
-the CI plan". H1 to H6 concern the drawn slice and are not closed yet.
+Findings of "Design review of the architecture", section "Review of the drawn slice and the CI
+plan". H1 and H4 to H6 wait for the slice's redraw; H2 and H3 have their measurements, which the
+present drawing misses.
 
 .. list-table::
    :header-rows: 1
@@ -338,13 +339,34 @@ the CI plan". H1 to H6 concern the drawn slice and are not closed yet.
      - severity
      - fix
      - run and result
+   * - H2
+     - Junctions and Miller couplings count as much as the wire.
+     - high
+     - ``scripts/netcap.tcl``, run by ``make layout``, prints each quiet net's total (wire plus
+       the junctions of the extracted ad, as, pd and ps, with the kit's tt zero-bias area and
+       sidewall figures) and the named couplings beside their targets. Open until the redraw.
+     - On the present drawing (``make layout``): O1 185 fF against 90, O2 134 against 75, X3 122
+       against 40, PLATE 140 against 50; G1-O1 6.3 fF, G2-O2 5.2, G3-X3 4.7, O1-O2 6.9 and O2-X3
+       2.3 against 0.5; LAT to REF and SA 4.4 fF against 0.2; 20 of 21 targets missed.
+   * - H3
+     - No figure said whether the chain has gain.
+     - high
+     - The chain gain bench reads stage 3's output where LAT rises, for inputs 1 mV either side
+       of VREF, on the extracted slice; own row ``chain_gain`` in ``signoff/slice.toml``, at least
+       100 at every corner. Open until the redraw.
+     - ``signoff sim signoff/slice.toml chain_gain --corner C``: 19.4, 1.94 and 21.9 V/V at tt,
+       ss_cold and ff_hot. The bare schematic slice (``--schematic``) gives 213, 169 and 99 V/V.
    * - H7
      - The slow rows were never measured in CI, and the CI budget was set too tight.
      - high
      - CI ramps at 0.2 LSB a conversion in both modes (75 steps, 85 conversions with lead-in and
        latency), with each transition's error printed as its bound; the lead-in is six
        conversions in place of eight. ``make typ`` and ``make corners`` keep 0.05 LSB.
-     - CI_H7
+     - Clean-clone CI of the commit that made the change: 35.8 minutes of wall time, 214 CPU
+       minutes. Fast ramps 19.4 to 19.9 CPU minutes each, slow ramps 23.9 to 24.5, wake 8.5 to
+       9.6, power 10.2, 30 schematic offset samples 25.4, 30 extracted ones 37.3. slow_missing_codes
+       0 and slow_transitions 0.220, 0.232 and 0.209 LSB (bound) at tt, ss_cold and ff_hot; the
+       fast rows 0.114, 0.117 and 0.122 LSB.
    * - H8
      - The transistor tone had no SNDR, and its worst code error was the first strobe after the
        release.
@@ -354,7 +376,10 @@ the CI plan". H1 to H6 concern the drawn slice and are not closed yet.
        ideal codes of the sampled input), and reports the wake conversions before the record
        apart. Tested on a known sine, an ideal quantiser (25.80 dB), half amplitude, reversed
        code bits and inverted codes, and garbled input.
-     - TONE_H8
+     - ``signoff sim benches/long.toml tone_MODE --corner C``: fast 26.01 and 26.22 dB at tt and
+       ff_hot against 25.52 and 25.97 ideal, TONE_FAST_SS_REVIEW; slow 25.34, 26.02 and 26.17 dB
+       at tt, ss_cold and ff_hot against 25.42, 25.87 and 26.20. The worst code error over each
+       record is 1, and 0 or 1 over the wake conversions, which sit on transition 8.
    * - H9
      - VALID strobed codes that were not yet settled after wake.
      - high
@@ -362,7 +387,11 @@ the CI plan". H1 to H6 concern the drawn slice and are not closed yet.
        three codes and first rises at the seventh sample clock, 32 ns after the string closes,
        about seven of the taps' time constants at ss_cold. Holding the taps at their levels
        through power-down was not chosen, because leakage moves them over a long sleep.
-     - WAKE_H9
+     - ``sim wake C`` in the CI above: 5, 6 and 5 sample clocks, no strobe off the steady code at
+       any corner, first strobe at the seventh sample clock in every window. Read at every sample
+       clock, the ss_cold run's codes at the fourth to sixth would have been strobed under the old
+       timing: 5 and 7 on the way to 8, and 14 before 15. ``sh tests/rtl/run.sh`` covers the new
+       timing, and fails on the old controller in 10 of its 12 cases.
 
 Simulation accuracy
 -------------------

@@ -125,6 +125,14 @@ Drawn slice too slow at ss_cold (open)
    face across a short channel. Until then the converter runs on the schematic slice with its
    estimated loads.
 
+   The chain gain bench puts numbers on it: stage 3's output moves 19.4, 1.94 and 21.9 mV per mV
+   of input where LAT rises at tt, ss_cold and ff_hot on the drawn slice, against 213, 169 and
+   99 on the bare schematic (``signoff sim signoff/slice.toml chain_gain --corner C``, with and
+   without ``--schematic``). The capacitance report in ``make layout`` gives O1 185 fF, O2
+   134 fF, X3 122 fF and PLATE 140 fF in all, and 4.7 to 6.9 fF from each stage's input to its
+   own output. The bare schematic's 99 at ff_hot shows that the redraw alone will not reach 100
+   there: the stage gain at ff_hot (A1 of 40 in the sweep) leaves no margin.
+
 Simulation
 ----------
 

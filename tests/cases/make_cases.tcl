@@ -1,4 +1,5 @@
-# This script made the synthetic *.dat inputs in tests/cases/ (run: tclsh tests/cases/make_cases.tcl).
+# This script made the synthetic *.dat inputs and *.spice netlists in tests/cases/
+# (run: tclsh tests/cases/make_cases.tcl).
 
 set here [file dirname [file normalize [info script]]]
 
@@ -467,3 +468,71 @@ drop_column wake_a.dat wake_noclk.dat clk
 file copy -force [file join $here margin_a az_fast.dat] [file join $here margin_garbled az_fast.dat]
 damage [file join margin_a az_slow.dat] [file join margin_garbled az_slow.dat] 12 " 1.0e+03  nan  -20.0"
 drop_column [file join margin_a az_fast.dat] [file join margin_nophase az_fast.dat] phase_deg
+
+# EXTRACTED NETLISTS
+# Flat netlists in the form that signoff extract writes, with the slice's quiet nets, for
+# scripts/netcap.tcl. Values are in fF. latch gives the couplings LAT-REF, LAT-SA, LAT-SB, LATB-REF,
+# LATB-SA and LATB-SB. Lines holding drop are left out and extra lines are added before .ends.
+proc slice_netlist {name latch {extra {}} {drop ""}} {
+    lassign $latch lat_ref lat_sa lat_sb latb_ref latb_sa latb_sb
+    set lines [list \
+        "C0 xamp_g1 VSS 10e-15" \
+        "C1 xamp_g1 xamp_o1 0.3f" \
+        "C2 xamp_g1 VDD 2e-15" \
+        "C3 xamp_o1 VSS 20e-15" \
+        "C4 VDD xamp_o1 5fF" \
+        "C5 xamp_o2 xamp_o1 0.4e-15" \
+        "C6 xamp_g2 VSS 16e-15" \
+        "C7 xamp_g2 xamp_o2 0.35e-15" \
+        "C8 xamp_o2 xamp_g2 0.25e-15" \
+        "C9 xamp_o2 VSS 70e-15" \
+        "C10 xamp_o2 x3 0.2e-15" \
+        "C11 x3 xamp_g3 0.1e-15" \
+        "C12 x3 VSS 3.5e-15" \
+        "C13 plate VSS 40e-15" \
+        "C14 plate xamp_g1 9e-15" \
+        "C15 xamp_g3 VSS 9e-15" \
+        "C16 VSS xamp_g3 4e-15" \
+        "C17 p1l VSS 12e-15" \
+        "C18 p1l VDD 13e-15" \
+        "C19 p3l VSS 20e-15" \
+        "C20 p3l xamp_g3 11e-15" \
+        "C21 LAT xlat_ref ${lat_ref}e-15" \
+        "C22 xlat_sa LAT ${lat_sa}e-15" \
+        "C23 LAT xlat_sb ${lat_sb}e-15" \
+        "C24 xlat_latb xlat_ref ${latb_ref}e-15" \
+        "C25 xlat_latb xlat_sa ${latb_sa}e-15" \
+        "C26 xlat_sb xlat_latb ${latb_sb}e-15" \
+        "X0 xamp_o1 xamp_g1 VSS VSS sky130_fd_pr__nfet_01v8 ad=2 pd=5 as=7 ps=11 w=1 l=0.15" \
+        "X1 VDD xamp_g2 xamp_o2 VDD sky130_fd_pr__pfet_01v8 ad=9 pd=13 as=3\n+ ps=4 w=2 l=0.15" \
+        "X2 x3 xamp_g3 x3 VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=1 l=0.35" \
+        "X3 xamp_g1 plate sky130_fd_pr__cap_mim_m3_1 l=10 w=10" \
+        "X4 plate TRKP VIN VDD sky130_fd_pr__pfet_01v8_lvt ad=2 pd=6 as=2 ps=6 w=2 l=0.35" \
+        "X5 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=9 ps=20 w=0.42 l=0.15"]
+    set channel [open [file join $::here $name] w]
+    puts $channel "* slice, written by tests/cases/make_cases.tcl"
+    puts $channel ".subckt slice VIN TRKP LAT VDD VSS"
+    foreach line [concat $lines $extra] {
+        if {$drop eq "" || [string first $drop $line] < 0} {
+            puts $channel $line
+        }
+    }
+    puts $channel ".ends slice"
+    close $channel
+}
+
+# The worst latch coupling first on LAT and last on LATB, then the other way round.
+slice_netlist netcap_a.spice {0.15 0.05 0.1 0.02 0.03 0.25}
+slice_netlist netcap_b.spice {0.1 0.05 0.15 0.25 0.03 0.02}
+
+# Netlists that must fail: a quiet net missing, a model without junction parameters, a C value that
+# is no number, a MOS device with three terminals, and one without ps.
+set latch {0.15 0.05 0.1 0.02 0.03 0.25}
+slice_netlist netcap_nonet.spice $latch {} xlat_sb
+slice_netlist netcap_model.spice $latch \
+        {"X6 xamp_o1 xamp_g1 VSS VSS sky130_fd_pr__nfet_03v3_nvt ad=1 pd=4 as=1 ps=4 w=1 l=0.5"}
+slice_netlist netcap_garbled_c.spice $latch {"C27 xamp_o1 VSS 1.2e-1.5"}
+slice_netlist netcap_garbled_device.spice $latch \
+        {"X7 xamp_o1 xamp_g1 VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.15"}
+slice_netlist netcap_no_ps.spice $latch \
+        {"X8 xamp_o1 xamp_g1 VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 w=1 l=0.15"}

@@ -1,0 +1,6 @@
+chain_gain: stage 3's output move at LAT per volt of input about VREF = 0.9 V, fast mode, drawn slice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include cells/slice.spice
+.include benches/chain_gain.spice
+XDUT vin vref trkn trkp cmp p1 p2 p3 lat legb pdn d vdd 0 slice
+.end

@@ -24,33 +24,48 @@ Every analog block is hand-written SPICE on the SKY130 kit; the controller runs 
 
 ## Results
 
-All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). The slice is drawn and signed off in `signoff/slice.toml` (below), but the converter still runs on the schematic slice with its estimated loads (`cells/slice_loaded.spice`), because the drawn slice does not decide in time at ss_cold (see the design failures). There is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.1 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 5 mV gap.
+All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). The slice is drawn and checked in `signoff/slice.toml` (below), but the converter still runs on the schematic slice with its estimated loads (`cells/slice_loaded.spice`), because the drawn slice has too little gain and does not decide in time at ss_cold (see the design failures). There is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.2 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 10 mV gap, which can only read worse than the truth.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
 | function_typ, function: gross errors, fast ramp | 0 | 0 | 0 | 0 | `sim ramp_fast C` |
 | fast_missing_codes | 0 | 0 | 0 | 0 | same runs |
-| fast_transitions: worst transition error (bound) | 0.4 LSB | 0.114 LSB | 0.111 LSB | 0.132 LSB | same runs |
+| fast_transitions: worst transition error (bound) | 0.4 LSB | 0.114 LSB | 0.117 LSB | 0.122 LSB | same runs |
 | fast_transitions_stretch (printed, gates nothing) | 0.3 LSB | met | met | met | same runs |
-| slow_missing_codes (outside CI, earlier netlists) | 0 | 0 | 0 | 0 | `signoff sim benches/long.toml ramp_slow --corner C` |
-| slow_transitions (outside CI, earlier netlists): worst transition error (bound) | 0.4 LSB | 0.142 LSB | 0.132 LSB | 0.130 LSB | same runs |
+| slow_missing_codes | 0 | 0 | 0 | 0 | `sim ramp_slow C` |
+| slow_transitions: worst transition error (bound) | 0.4 LSB | 0.220 LSB | 0.232 LSB | 0.209 LSB | same runs |
 | offset_sigma, 30 samples | 5 mV | 0.88 mV (mean -0.58 mV) | | | `make mc` (`sim offset tt --samples 30`) |
 | wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 5 | 6 | 5 | `sim wake C` |
+| wake_strobes (own row): strobes after a release whose code is not the steady one | 0 | 0 | 0 | 0 | same runs; VALID first rises at the seventh sample clock in every window |
 | power_fast (analog part only) | 20 mW | 12.0 mW | | | `sim power tt` |
-| power_slow (analog part only) | 7 mW | 4.94 mW | | | `sim power tt` |
+| power_slow (analog part only) | 7 mW | 4.93 mW | | | `sim power tt` |
 | power_down (analog part only) | 2 uA | 0.195 uA (entered during auto-zero), 0.181 uA (during amplification), read 290 ns after PD | | | `sim power tt` |
 | az_stability: smallest phase margin | 60 deg | 70.3 | 76.7 | 68.5 | `sim az_loop C` |
+| ladder_taps (own row): worst tap error, reference 3.5 to 5.5 Ohm, supply 1.7 and 1.9 V | 3 mV | 2.01 mV | 2.71 mV | 2.13 mV | `sim ladder C` |
+| ctrl_phases, ctrl_codes (own rows): controller in ngspice through its kit buffers | 0 | 0 | 0 | 0 | `sim ctrl C` |
 | kickback (no row, 3 mV budgeted, earlier netlists): shift of transitions 4 / 12, fast mode | | -1.5 / +1.0 mV | -0.5 / +1.5 mV | -2.5 / +1.0 mV | `make kickback` (`signoff sim benches/long.toml kickback_fast --corner C`) |
 | kickback (no row, 3 mV budgeted, earlier netlists): shift of transitions 4 / 12, slow mode | | -1.0 / +1.0 mV | -1.5 / +1.5 mV | -1.0 / +0.5 mV | `make kickback` (`kickback_slow`) |
-| ladder_taps (own row): worst tap error, reference 3.5 to 5.5 Ohm, supply 1.7 and 1.9 V | 3 mV | 2.01 mV | 2.71 mV | 2.13 mV | `sim ladder C` |
 | ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`), run with the first switch (6.9 Ohm) and a 3 to 6 Ohm window |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
 
-The figures above for the fast ramps, offset, wake, power, az_stability and ladder rows come from the clean-clone CIs of the commit that redrew the slice and of the commit after it, which changed comments only, with the same figures. The second (8 cores, nothing else on the machine) took 30.2 minutes of wall time and 156 CPU minutes, of which 24.3 to 25.4 on each fast ramp, 6.3 to 7.0 on each wake run, 7.6 on the power run, 20.8 on the 30 schematic offset samples and 27.8 on the 30 extracted ones in `signoff/slice.toml`; the first, with one more simulation beside it, took 35.0 minutes. The latch, the local gates and the gate driver grew for the drawn slice, which slowed each fast ramp from about 20 CPU minutes. Rows marked "earlier netlists" ran before that change and have not been rerun: `make typ` (0.05 LSB a conversion, 306 conversions, 69 CPU minutes) gave no gross error and a worst transition error of 0.106 LSB at tt, and its near-Nyquist tone (31 cycles in 64 conversions, 0.39 V peak) gave codes within 2 of the ideal code of the input at each sampling instant (`signoff sim benches/long.toml tone_fast --corner tt`); the tone has no row, and SNDR comes from the model. In this CI the fast ramp's transitions at tt, from 1 to 15, lie within 3.1 mV of their ideal points (0.5522 to 1.2482 V).
+The figures above for the ramps, offset, wake, power, az_stability, ladder and controller rows come from the clean-clone CI of the commit that moved the slow ramps into CI (`.ci/run`, empty HOME, 8 cores). It took 35.8 minutes of wall time and 214 CPU minutes, with one to three other simulations beside it for about half of the run: 19.4 to 19.9 CPU minutes on each fast ramp, 23.9 to 24.5 on each slow ramp, 8.5 to 9.6 on each wake run, 10.2 on the power run, 25.4 on the 30 schematic offset samples and 37.3 on the 30 extracted ones in `signoff/slice.toml`. In that CI the fast ramp's transitions at tt, from 1 to 15, lie within 0.7 mV of their ideal points (0.5493 to 1.2502 V), so most of each bound is the half gap. Rows marked "earlier netlists" ran before the latch, the local gates and the gate driver grew for the drawn slice, and have not been rerun.
+
+### Near-Nyquist tone
+
+The tone bench drives 31 cycles in 64 conversions, 0.39 V peak about 0.9 V, and fits a sine of that frequency to the last 64 codes (`scripts/tone.tcl`). `ideal_sndr_db` is the same fit to the ideal codes of the sampled input, an ideal 4-bit quantiser's figure for this record. The tone has no row; the specification's SNDR row comes from the model, which is not built yet. Runs: `signoff sim benches/long.toml tone_MODE --corner C` (schematic), each beside seven other simulations.
+
+| mode | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| fast | sndr_db (ideal) | 26.01 dB (25.52) | TONE_FAST_SS | 26.22 dB (25.97) |
+| fast | worst code error in the record, wake conversions apart | 1, 0 | TONE_FAST_SS_ERR | 1, 0 |
+| slow | sndr_db (ideal) | 25.34 dB (25.42) | 26.02 dB (25.87) | 26.17 dB (26.20) |
+| slow | worst code error in the record, wake conversions apart | 1, 0 | 1, 0 | 1, 1 |
+
+The wake conversions see 0.9 V, exactly transition 8, so a code of 7 or 8 is right there. A fast tone takes about 15 CPU minutes and a slow one about 19.5.
 
 The converter has also run once on fifteen extracted slices and the extracted gate driver, at tt, outside CI (a scratch configuration that lists the slice and the driver with their layouts; the driver as drawn before its stages were widened): 1 gross error, no missing code and a worst transition error of 0.20 LSB, in 49 CPU minutes. Transitions 3, 4 and 12 sit 7.5, 7.4 and 5.9 mV from their ideal points. That run is not a row; function_typ would miss by the one gross error, and the drawn slice is too slow at ss_cold, so the rows stay on the schematic slice.
 
-The slow ramps, the kickback runs and `make typ` were made before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm after the crossing runs; at tt that moves tap 1 by less than 0.1 mV and the other taps by less, and the fast ramps in CI run with the wide switch. On those netlists the slow ramp met its rows at every corner, but it takes 38 to 39 CPU minutes a corner at 0.1 LSB (`signoff sim benches/long.toml ramp_slow --corner C`), which beside the three fast ramps would take CI to about 300 CPU minutes and past 40 minutes of wall time. CI cuts it, so its rows stay on the pending list. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The kickback runs were made before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm after the crossing runs; at tt that moves tap 1 by less than 0.1 mV and the other taps by less. Every ramp and tone above ran with the wide switch. A whole CI holds three fast and three slow ramps at 0.2 LSB. On a machine 2.2 times slower, which has been seen, the same CI would take about 80 minutes, inside CI's 120, and the move onto fifteen extracted slices is expected to double each ramp's CPU time. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
 ### Amplifier sizing
 
@@ -60,7 +75,7 @@ The slow ramps, the kickback runs and `make typ` were made before the ladder's p
 
 `make layout` draws the comparator slice in Magic from the kit's device generators (`layout/slice.tcl`), and in the same session the sampler and the gate driver alone, which the offset bench also instantiates (fourteen more samplers, one driver). The slice is 356.9 by 53.2 um (18959 um2), the sampler 690 um2 and the driver 1649 um2. Nfets and MIMs sit in the lower row and pfets in the upper row, each abutting a metal3 channel between them. The plate, the three stage inputs and the latch nodes are quiet nets: each has one track at the bottom of the channel for its nfet and MIM pins and one at the top for its pfet pins, each between VSS shields, joined once on metal4, so that no switching line runs beside them and none of their pin lines crosses the channel. The amplifier's inverters, its switches and dummies, the sampler's gates and the latch's core stand their contacts 1.5 um from the gate. All three cells have 0 errors in Magic's full DRC and in the kit's KLayout deck, and netgen LVS matches each schematic (`make layout`).
 
-`signoff run signoff/slice.toml` ends SIGNOFF PASS: DRC, LVS and capacitance extraction of the three cells, and the extracted slice's offset over 30 fixed-seed samples at tt, 0.81 mV sigma (mean -0.13 mV, -2.01 to +1.39 mV) against 5 mV, with the drawn sampler and gate driver in the bench (clean-clone CI); the planted layout fault (`tests/faults/layout_joint_open.patch`, an open joint on every quiet net) fails LVS. With no mismatch the extracted slice trips 0.1 mV below VREF at tt and 3.8 mV below at ff_hot; at ss_cold it has not decided when the bench reads D, 2 ns after LAT (`signoff sim signoff/slice.toml offset --corner C --samples 0`). The first drawn slice was 44 mV off and decided late; the causes and the changes to the circuit and the drawing are in `doc/failures.rst`. Among them: the latch now compares stage 3's output with a diode-tied copy of one unit of stage 3 through a pfet input pair, the local gates and the gate driver are sized for their drawn loads, and the dummies are trimmed on the drawn slice. The layout is shown in `doc/slice_layout.png`.
+`signoff run signoff/slice.toml` ends SIGNOFF PASS: DRC, LVS and capacitance extraction of the three cells, and the extracted slice's offset over 30 fixed-seed samples at tt, 0.81 mV sigma (mean -0.13 mV, -2.01 to +1.39 mV) against 5 mV, with the drawn sampler and gate driver in the bench (clean-clone CI); the planted layout fault (`tests/faults/layout_joint_open.patch`, an open joint on every quiet net) fails LVS. With no mismatch the extracted slice trips 0.1 mV below VREF at tt and 3.8 mV below at ff_hot; at ss_cold it has not decided when the bench reads D, 2 ns after LAT (`signoff sim signoff/slice.toml offset --corner C --samples 0`). The drawn slice has too little gain, though: stage 3's output moves 19.4, 1.94 and 21.9 mV per mV of input where LAT rises at tt, ss_cold and ff_hot (`signoff sim signoff/slice.toml chain_gain --corner C`, row chain_gain, at least 100, pending), against 213, 169 and 99 on the bare schematic (the same with `--schematic`). `make layout` prints each quiet net's capacitance from the extraction beside the redraw's targets (`scripts/netcap.tcl`): O1 185 fF in all against 90, O2 134 against 75, X3 122 against 40, PLATE 140 against 50, and 4.7 to 6.9 fF from each stage's input to its own output against 0.5, so 20 of its 21 targets are missed. The first drawn slice was 44 mV off and decided late; the causes and the changes to the circuit and the drawing are in `doc/failures.rst`. Among them: the latch now compares stage 3's output with a diode-tied copy of one unit of stage 3 through a pfet input pair, the local gates and the gate driver are sized for their drawn loads, and the dummies are trimmed on the drawn slice. The layout is shown in `doc/slice_layout.png`.
 
 ### Crossings
 
@@ -104,10 +119,10 @@ make test           # Tcl measurement tests, controller tests, then signoff run
 | `make kickback` | the kickback benches in both modes at every corner |
 | `make mc` | the offset bench on one slice and the ladder bench, 30 fixed seeds each; prints each offset, their mean and sigma (`scripts/samples.tcl`) |
 | `make sweep` | the amplifier stage's sweep of V1, A1, Av and Td against m and L at every corner, written to `doc/sweep/CORNER.csv`, and the choice of m and L |
-| `make layout` | draws the comparator slice, the sampler and the gate driver in Magic (`layout/slice.tcl`), checks each with Magic DRC, the kit's KLayout deck and netgen LVS; `make draw` only draws |
+| `make layout` | draws the comparator slice, the sampler and the gate driver in Magic (`layout/slice.tcl`), checks each with Magic DRC, the kit's KLayout deck and netgen LVS, and prints the quiet nets' capacitance from the extraction beside the redraw's targets; `make draw` only draws |
 | `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `make layout`, `signoff run signoff/slice.toml`, `signoff run signoff/citrine.toml` |
 
-The whole-converter ramp is long: a fast ramp at 0.1 LSB a conversion takes 27 to 30 CPU minutes on one ngspice thread, so CI runs it at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`). `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
+The whole-converter ramps are long: at 0.2 LSB a conversion a fast ramp takes about 20 CPU minutes on one ngspice thread and a slow one about 24, so CI runs both at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`) and print the tone's SNDR beside its codes. `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
 
 ## Tools
 

@@ -1,3 +1,3 @@
 # Test inputs
 
-Every `*.dat` file in this folder and in the `margin_*` folders is generated: `make_cases.tcl` wrote them (`tclsh tests/cases/make_cases.tcl` remakes them all). They are synthetic signals in the format that ngspice's `wrdata` writes, a header line of names and then numbers, so they carry no comment line of their own. `helpers.tcl` holds the procedures the tests share.
+Every `*.dat` file in this folder and in the `margin_*` folders is generated: `make_cases.tcl` wrote them (`tclsh tests/cases/make_cases.tcl` remakes them all). They are synthetic signals in the format that ngspice's `wrdata` writes, a header line of names and then numbers, so they carry no comment line of their own. It also writes the `netcap_*.spice` netlists, flat capacitance-only netlists in the form that `signoff extract` writes. `helpers.tcl` holds the procedures the tests share.
