@@ -42,6 +42,11 @@ RCLKEN clken_src clken 50
 XCLKMUX clkf clks slow 0 0 vdd_rx vdd_rx clkm sky130_fd_sc_hd__mux2_1
 XCLKGATE clkm clken 0 0 vdd_rx vdd_rx clk sky130_fd_sc_hd__dlclkp_1
 
+* The controller's clock pin and its wire, estimated. With only the clock gate's own diffusion on
+* CLK, one long time step across an edge left CLK dipping back under vdd/2, and the co-simulated
+* controller took two edges there.
+CCLK clk 0 10f
+
 * CONTROL
 VRST rst_src 0 PWL(0 0 2n 0 2.05n {vdd})
 RRST rst_src rst_n 50

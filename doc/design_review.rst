@@ -376,10 +376,11 @@ present drawing misses.
        ideal codes of the sampled input), and reports the wake conversions before the record
        apart. Tested on a known sine, an ideal quantiser (25.80 dB), half amplitude, reversed
        code bits and inverted codes, and garbled input.
-     - ``signoff sim benches/long.toml tone_MODE --corner C``: fast 26.01 and 26.22 dB at tt and
-       ff_hot against 25.52 and 25.97 ideal, TONE_FAST_SS_REVIEW; slow 25.34, 26.02 and 26.17 dB
-       at tt, ss_cold and ff_hot against 25.42, 25.87 and 26.20. The worst code error over each
-       record is 1, and 0 or 1 over the wake conversions, which sit on transition 8.
+     - ``signoff sim benches/long.toml tone_MODE --corner C``: fast 25.86, 25.38 and 26.21 dB at
+       tt, ss_cold and ff_hot against 26.06, 25.98 and 26.08 ideal; slow 25.90, 26.11 and
+       25.99 dB against 25.99, 26.03 and 26.10. The worst code error over each record is 1, and
+       0 or 1 over the wake conversions, which sit on transition 8. The first fast run at ss_cold
+       stopped on a doubled CLK edge in the co-simulation (design failures), since fixed.
    * - H9
      - VALID strobed codes that were not yet settled after wake.
      - high

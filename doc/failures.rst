@@ -189,18 +189,19 @@ Co-simulation stopped by a time reversal
    the clock enable now have 500 ps edges in the wake and power benches, and the wake bench runs
    through at tt, ss_cold and ff_hot, alone and in CI.
 
-Co-simulated controller took one CLK edge too many (open)
+Co-simulated controller took one CLK edge too many
    One near-Nyquist tone in fast mode at ss_cold (``signoff sim benches/long.toml tone_fast
-   --corner ss_cold``, run with seven other simulations on eight cores) stopped in its
-   measurement: from about 222 ns on, every phase came one CLK period early and one TRK pulse was
-   missing, as if the controller had seen an extra CLK edge, and a strobe then had no sampling
-   instant to pair with. ngspice printed no time reversal and no queue warning. The same deck
-   with more nodes saved, rerun with fewer simulations beside it, showed a clean CLK at the
-   controller's input bridge and no such step, and so did the whole bench rerun. The cause is
-   not found. The run was not reproducible, which points to the co-simulation with Icarus
-   rather than the circuit. The measurement fails on such a run instead of pairing codes with
-   the wrong instants, so a bench hit by it fails and is rerun. Moving the co-simulation to a
-   compiled Verilator model, which runs in ngspice's own thread, is the next step if it recurs.
+   --corner ss_cold``) stopped in its measurement: from about 226 ns on every phase came one CLK
+   period early and one TRK pulse was missing, and a strobe then had no sampling instant to pair
+   with. The run is repeatable with the sign-off tool's start-up file, and the controller's input
+   bridge recorded CLK rising at 225.969 ns, falling at 225.975 ns and rising again at
+   225.982 ns. The analog CLK had risen from below vdd/2 to 0.867 V in one long time step and then
+   dipped to 0.806 V before going on up: a step-size artefact on a node that only the kit clock
+   gate's own output diffusion loaded, since the bridge takes no current. Icarus took both rises
+   as edges. In silicon the pin drives the controller's clock tree, so the bench now loads CLK
+   with an estimated 10 fF for the clock pin and its wire, which makes the edge a real RC edge
+   that the time step must follow. The measurement already failed on the run instead of
+   pairing codes with the wrong instants.
 
 No CPU time in the run logs
    ``rusage totaltime`` prints nothing in batch mode, so the first runs left no CPU record. The

@@ -52,16 +52,16 @@ The figures above for the ramps, offset, wake, power, az_stability, ladder and c
 
 ### Near-Nyquist tone
 
-The tone bench drives 31 cycles in 64 conversions, 0.39 V peak about 0.9 V, and fits a sine of that frequency to the last 64 codes (`scripts/tone.tcl`). `ideal_sndr_db` is the same fit to the ideal codes of the sampled input, an ideal 4-bit quantiser's figure for this record. The tone has no row; the specification's SNDR row comes from the model, which is not built yet. Runs: `signoff sim benches/long.toml tone_MODE --corner C` (schematic), each beside seven other simulations.
+The tone bench drives 31 cycles in 64 conversions, 0.39 V peak about 0.9 V, and fits a sine of that frequency to the last 64 codes (`scripts/tone.tcl`). `ideal_sndr_db` is the same fit to the ideal codes of the sampled input, an ideal 4-bit quantiser's figure for this record. The tone has no row; the specification's SNDR row comes from the model, which is not built yet. Runs: `signoff sim benches/long.toml tone_MODE --corner C` (schematic), with the 10 fF clock-pin load described in the design failures.
 
 | mode | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| fast | sndr_db (ideal) | 26.01 dB (25.52) | TONE_FAST_SS | 26.22 dB (25.97) |
-| fast | worst code error in the record, wake conversions apart | 1, 0 | TONE_FAST_SS_ERR | 1, 0 |
-| slow | sndr_db (ideal) | 25.34 dB (25.42) | 26.02 dB (25.87) | 26.17 dB (26.20) |
-| slow | worst code error in the record, wake conversions apart | 1, 0 | 1, 0 | 1, 1 |
+| fast | sndr_db (ideal) | 25.86 dB (26.06) | 25.38 dB (25.98) | 26.21 dB (26.08) |
+| fast | worst code error in the record, wake conversions apart | 1, 1 | 1, 1 | 1, 0 |
+| slow | sndr_db (ideal) | 25.90 dB (25.99) | 26.11 dB (26.03) | 25.99 dB (26.10) |
+| slow | worst code error in the record, wake conversions apart | 1, 1 | 1, 1 | 1, 1 |
 
-The wake conversions see 0.9 V, exactly transition 8, so a code of 7 or 8 is right there. A fast tone takes about 15 CPU minutes and a slow one about 19.5.
+The wake conversions see 0.9 V, exactly transition 8, so a code of 7 or 8 is right there. A fast tone took 13.4 to 14.8 CPU minutes and a slow one 19.7 to 21.4, six at once.
 
 The converter has also run once on fifteen extracted slices and the extracted gate driver, at tt, outside CI (a scratch configuration that lists the slice and the driver with their layouts; the driver as drawn before its stages were widened): 1 gross error, no missing code and a worst transition error of 0.20 LSB, in 49 CPU minutes. Transitions 3, 4 and 12 sit 7.5, 7.4 and 5.9 mV from their ideal points. That run is not a row; function_typ would miss by the one gross error, and the drawn slice is too slow at ss_cold, so the rows stay on the schematic slice.
 
