@@ -362,11 +362,11 @@ present drawing misses.
      - CI ramps at 0.2 LSB a conversion in both modes (75 steps, 85 conversions with lead-in and
        latency), with each transition's error printed as its bound; the lead-in is six
        conversions in place of eight. ``make typ`` and ``make corners`` keep 0.05 LSB.
-     - Clean-clone CI of the commit that made the change: 35.8 minutes of wall time, 214 CPU
-       minutes. Fast ramps 19.4 to 19.9 CPU minutes each, slow ramps 23.9 to 24.5, wake 8.5 to
-       9.6, power 10.2, 30 schematic offset samples 25.4, 30 extracted ones 37.3. slow_missing_codes
-       0 and slow_transitions 0.220, 0.232 and 0.209 LSB (bound) at tt, ss_cold and ff_hot; the
-       fast rows 0.114, 0.117 and 0.122 LSB.
+     - Clean-clone CI with nothing else on the machine: 30.9 minutes of wall time, 202 CPU
+       minutes. Fast ramps 15.7 to 16.4 CPU minutes each, slow ramps 21.6 to 23.4, wake 8.7 to
+       9.2, power 10.0, 30 schematic offset samples 19.3, 30 extracted ones 26.1.
+       slow_missing_codes 0 and slow_transitions 0.218, 0.231 and 0.207 LSB (bound) at tt,
+       ss_cold and ff_hot; the fast rows 0.114, 0.117 and 0.119 LSB.
    * - H8
      - The transistor tone had no SNDR, and its worst code error was the first strobe after the
        release.
@@ -388,8 +388,9 @@ present drawing misses.
        three codes and first rises at the seventh sample clock, 32 ns after the string closes,
        about seven of the taps' time constants at ss_cold. Holding the taps at their levels
        through power-down was not chosen, because leakage moves them over a long sleep.
-     - ``sim wake C`` in the CI above: 5, 6 and 5 sample clocks, no strobe off the steady code at
-       any corner, first strobe at the seventh sample clock in every window. Read at every sample
+     - ``sim wake C`` in the CI above: 5, 6 and 5 sample clocks at tt, ss_cold and ff_hot, no
+       strobe off the steady code at any corner, first strobe at the seventh sample clock in
+       every window. Read at every sample
        clock, the ss_cold run's codes at the fourth to sixth would have been strobed under the old
        timing: 5 and 7 on the way to 8, and 14 before 15. ``sh tests/rtl/run.sh`` covers the new
        timing, and fails on the old controller in 10 of its 12 cases.

@@ -173,7 +173,8 @@ Slow ramps cut from CI
    measured in CI. The same CI also took 2.2 times longer on another machine. CI now ramps at
    0.2 LSB a conversion in both modes (75 steps) and prints each transition's error as its bound,
    which can only read worse than the truth, and the ramp's lead-in is cut from eight conversions
-   to six, where the first strobed conversion samples in fast mode. ``make typ`` and ``make corners`` keep 0.05 LSB.
+   to six, where the first strobed conversion samples in fast mode. ``make typ`` and
+   ``make corners`` keep 0.05 LSB.
 
 Ramp measurement read the input inside the sampling gates' kick
    As TRKN falls, the fifteen sampling gates kick the input pin about 30 mV low for some 140 ps,
@@ -233,10 +234,10 @@ VALID strobed codes before the taps had settled
    The ladder is open at its REFN end in power-down, so every tap starts a burst at REFP and
    settles through the string with a time constant of about 4 ns (R C_tot / pi^2 by hand, 4.6 ns
    at ss_cold). VALID used to strobe from the fourth sample clock after a release, with the code
-   of the first conversion, sampled about 2.5 ns after the string closed. A 0.90 V input then came out
-   as codes 5, 7 and 7 before settling on 8 at tt, and as 4 first at ss_cold, while the wake row
-   only counted from the fifth or sixth sample clock. A receiver that trusts VALID would have set
-   its gain from those codes. CODE still follows every conversion from the fourth sample clock,
+   of the first conversion, sampled about 2.5 ns after the string closed. A 0.90 V input then
+   came out as codes 5, 7 and 7 before settling on 8 at tt, and as 4 first at ss_cold, while the
+   wake row only counted from the fifth or sixth sample clock. A receiver that trusts VALID would
+   have set its gain from those codes. CODE still follows every conversion from the fourth sample clock,
    but VALID now skips the first three codes and first rises at the seventh sample clock, with
    the fourth conversion, sampled 32 ns after the string closed. Keeping the taps at their levels
    through power-down was not chosen, because leakage would move them over a long sleep anyway.

@@ -30,10 +30,10 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 |---|---|---|---|---|---|
 | function_typ, function: gross errors, fast ramp | 0 | 0 | 0 | 0 | `sim ramp_fast C` |
 | fast_missing_codes | 0 | 0 | 0 | 0 | same runs |
-| fast_transitions: worst transition error (bound) | 0.4 LSB | 0.114 LSB | 0.117 LSB | 0.122 LSB | same runs |
+| fast_transitions: worst transition error (bound) | 0.4 LSB | 0.114 LSB | 0.117 LSB | 0.119 LSB | same runs |
 | fast_transitions_stretch (printed, gates nothing) | 0.3 LSB | met | met | met | same runs |
 | slow_missing_codes | 0 | 0 | 0 | 0 | `sim ramp_slow C` |
-| slow_transitions: worst transition error (bound) | 0.4 LSB | 0.220 LSB | 0.232 LSB | 0.209 LSB | same runs |
+| slow_transitions: worst transition error (bound) | 0.4 LSB | 0.218 LSB | 0.231 LSB | 0.207 LSB | same runs |
 | offset_sigma, 30 samples | 5 mV | 0.88 mV (mean -0.58 mV) | | | `make mc` (`sim offset tt --samples 30`) |
 | wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 5 | 6 | 5 | `sim wake C` |
 | wake_strobes (own row): strobes after a release whose code is not the steady one | 0 | 0 | 0 | 0 | same runs; VALID first rises at the seventh sample clock in every window |
@@ -48,7 +48,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`), run with the first switch (6.9 Ohm) and a 3 to 6 Ohm window |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
 
-The figures above for the ramps, offset, wake, power, az_stability, ladder and controller rows come from the clean-clone CI of the commit that moved the slow ramps into CI (`.ci/run`, empty HOME, 8 cores). It took 35.8 minutes of wall time and 214 CPU minutes, with one to three other simulations beside it for about half of the run: 19.4 to 19.9 CPU minutes on each fast ramp, 23.9 to 24.5 on each slow ramp, 8.5 to 9.6 on each wake run, 10.2 on the power run, 25.4 on the 30 schematic offset samples and 37.3 on the 30 extracted ones in `signoff/slice.toml`. In that CI the fast ramp's transitions at tt, from 1 to 15, lie within 0.7 mV of their ideal points (0.5493 to 1.2502 V), so most of each bound is the half gap. Rows marked "earlier netlists" ran before the latch, the local gates and the gate driver grew for the drawn slice, and have not been rerun.
+The figures above for the ramps, offset, wake, power, az_stability, ladder and controller rows come from the clean-clone CI of the commit that loaded the controller's clock pin (`.ci/run`, empty HOME, 8 cores, nothing else on the machine). It took 30.9 minutes of wall time and 202 CPU minutes: 15.7 to 16.4 CPU minutes on each fast ramp, 21.6 to 23.4 on each slow ramp, 8.7 to 9.2 on each wake run, 10.0 on the power run, 19.3 on the 30 schematic offset samples and 26.1 on the 30 extracted ones in `signoff/slice.toml`. The CI of the commit before, without the clock-pin load and with other simulations beside it for about half of the run, gave the same rows within 0.004 LSB in 35.8 minutes. In the last CI the fast ramp's transitions at tt, from 1 to 15, lie within 0.7 mV of their ideal points (0.5493 to 1.2503 V), so most of each bound is the half gap. Rows marked "earlier netlists" ran before the latch, the local gates and the gate driver grew for the drawn slice, and have not been rerun.
 
 ### Near-Nyquist tone
 
@@ -65,7 +65,7 @@ The wake conversions see 0.9 V, exactly transition 8, so a code of 7 or 8 is rig
 
 The converter has also run once on fifteen extracted slices and the extracted gate driver, at tt, outside CI (a scratch configuration that lists the slice and the driver with their layouts; the driver as drawn before its stages were widened): 1 gross error, no missing code and a worst transition error of 0.20 LSB, in 49 CPU minutes. Transitions 3, 4 and 12 sit 7.5, 7.4 and 5.9 mV from their ideal points. That run is not a row; function_typ would miss by the one gross error, and the drawn slice is too slow at ss_cold, so the rows stay on the schematic slice.
 
-The kickback runs were made before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm after the crossing runs; at tt that moves tap 1 by less than 0.1 mV and the other taps by less. Every ramp and tone above ran with the wide switch. A whole CI holds three fast and three slow ramps at 0.2 LSB. On a machine 2.2 times slower, which has been seen, the same CI would take about 80 minutes, inside CI's 120, and the move onto fifteen extracted slices is expected to double each ramp's CPU time. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The kickback runs were made before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm after the crossing runs; at tt that moves tap 1 by less than 0.1 mV and the other taps by less. Every ramp and tone above ran with the wide switch. A whole CI holds three fast and three slow ramps at 0.2 LSB. On a machine 2.2 times slower, which has been seen, the same CI would take about 70 minutes, inside CI's 120, and the move onto fifteen extracted slices is expected to double each ramp's CPU time. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
 ### Amplifier sizing
 
@@ -75,7 +75,7 @@ The kickback runs were made before the ladder's power-down switch was widened fr
 
 `make layout` draws the comparator slice in Magic from the kit's device generators (`layout/slice.tcl`), and in the same session the sampler and the gate driver alone, which the offset bench also instantiates (fourteen more samplers, one driver). The slice is 356.9 by 53.2 um (18959 um2), the sampler 690 um2 and the driver 1649 um2. Nfets and MIMs sit in the lower row and pfets in the upper row, each abutting a metal3 channel between them. The plate, the three stage inputs and the latch nodes are quiet nets: each has one track at the bottom of the channel for its nfet and MIM pins and one at the top for its pfet pins, each between VSS shields, joined once on metal4, so that no switching line runs beside them and none of their pin lines crosses the channel. The amplifier's inverters, its switches and dummies, the sampler's gates and the latch's core stand their contacts 1.5 um from the gate. All three cells have 0 errors in Magic's full DRC and in the kit's KLayout deck, and netgen LVS matches each schematic (`make layout`).
 
-`signoff run signoff/slice.toml` ends SIGNOFF PASS: DRC, LVS and capacitance extraction of the three cells, and the extracted slice's offset over 30 fixed-seed samples at tt, 0.81 mV sigma (mean -0.13 mV, -2.01 to +1.39 mV) against 5 mV, with the drawn sampler and gate driver in the bench (clean-clone CI); the planted layout fault (`tests/faults/layout_joint_open.patch`, an open joint on every quiet net) fails LVS. With no mismatch the extracted slice trips 0.1 mV below VREF at tt and 3.8 mV below at ff_hot; at ss_cold it has not decided when the bench reads D, 2 ns after LAT (`signoff sim signoff/slice.toml offset --corner C --samples 0`). The drawn slice has too little gain, though: stage 3's output moves 19.4, 1.94 and 21.9 mV per mV of input where LAT rises at tt, ss_cold and ff_hot (`signoff sim signoff/slice.toml chain_gain --corner C`, row chain_gain, at least 100, pending), against 213, 169 and 99 on the bare schematic (the same with `--schematic`). `make layout` prints each quiet net's capacitance from the extraction beside the redraw's targets (`scripts/netcap.tcl`): O1 185 fF in all against 90, O2 134 against 75, X3 122 against 40, PLATE 140 against 50, and 4.7 to 6.9 fF from each stage's input to its own output against 0.5, so 20 of its 21 targets are missed. The first drawn slice was 44 mV off and decided late; the causes and the changes to the circuit and the drawing are in `doc/failures.rst`. Among them: the latch now compares stage 3's output with a diode-tied copy of one unit of stage 3 through a pfet input pair, the local gates and the gate driver are sized for their drawn loads, and the dummies are trimmed on the drawn slice. The layout is shown in `doc/slice_layout.png`.
+`signoff run signoff/slice.toml` ends SIGNOFF OPEN, with the chain gain row below as its one open item: DRC, LVS and capacitance extraction of the three cells pass, and so does the extracted slice's offset over 30 fixed-seed samples at tt, 0.81 mV sigma (mean -0.13 mV, -2.01 to +1.39 mV) against 5 mV, with the drawn sampler and gate driver in the bench (clean-clone CI); the planted layout fault (`tests/faults/layout_joint_open.patch`, an open joint on every quiet net) fails LVS. With no mismatch the extracted slice trips 0.1 mV below VREF at tt and 3.8 mV below at ff_hot; at ss_cold it has not decided when the bench reads D, 2 ns after LAT (`signoff sim signoff/slice.toml offset --corner C --samples 0`). The drawn slice has too little gain, though: stage 3's output moves 19.4, 1.94 and 21.9 mV per mV of input where LAT rises at tt, ss_cold and ff_hot (`signoff sim signoff/slice.toml chain_gain --corner C`, row chain_gain, at least 100, pending), against 213, 169 and 99 on the bare schematic (the same with `--schematic`). `make layout` prints each quiet net's capacitance from the extraction beside the redraw's targets (`scripts/netcap.tcl`): O1 185 fF in all against 90, O2 134 against 75, X3 122 against 40, PLATE 140 against 50, and 4.7 to 6.9 fF from each stage's input to its own output against 0.5, so 20 of its 21 targets are missed. The first drawn slice was 44 mV off and decided late; the causes and the changes to the circuit and the drawing are in `doc/failures.rst`. Among them: the latch now compares stage 3's output with a diode-tied copy of one unit of stage 3 through a pfet input pair, the local gates and the gate driver are sized for their drawn loads, and the dummies are trimmed on the drawn slice. The layout is shown in `doc/slice_layout.png`.
 
 ### Crossings
 
@@ -144,8 +144,8 @@ The whole-converter ramps are long: at 0.2 LSB a conversion a fast ramp takes ab
 |---|---|
 | `cells/` | one subcircuit a file: ladder, trk_driver, sampler, amp, latch (leaves), slice and adc_core (levels above) |
 | `rtl/` | controller and its d_cosim wrapper |
-| `benches/` | ngspice decks; `converter.spice`, `ramp.spice`, `tone.spice` and `kickback.spice` are shared bodies, and `long.toml` runs the long benches without the CI time-outs |
-| `scripts/` | Tcl measurements (`ramp.tcl`, `tone.tcl`, `wake.tcl`, `margin.tcl`, `samples.tcl`, shared `codes.tcl`) |
+| `benches/` | ngspice decks; `converter.spice`, `ramp.spice`, `tone.spice`, `kickback.spice` and `slice_bench.spice` (the slice benches' surroundings) are shared bodies, and `long.toml` runs the long benches without the CI time-outs |
+| `scripts/` | Tcl measurements (`ramp.tcl`, `tone.tcl`, `wake.tcl`, `margin.tcl`, `samples.tcl`, shared `codes.tcl`) and the drawn slice's capacitance report (`netcap.tcl`) |
 | `tests/` | tcltest tests with their inputs in `tests/cases/`, controller tests in `tests/rtl/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `layout/` | the Magic script for the slice, sampler and gate driver, their DRC and LVS script and the picture script |
