@@ -65,7 +65,7 @@ The wake conversions see 0.9 V, exactly transition 8, so a code of 7 or 8 is rig
 
 The converter has also run once on fifteen extracted slices and the extracted gate driver, at tt, outside CI (a scratch configuration that lists the slice and the driver with their layouts; the driver as drawn before its stages were widened): 1 gross error, no missing code and a worst transition error of 0.20 LSB, in 49 CPU minutes. Transitions 3, 4 and 12 sit 7.5, 7.4 and 5.9 mV from their ideal points. That run is not a row; function_typ would miss by the one gross error, and the drawn slice is too slow at ss_cold, so the rows stay on the schematic slice.
 
-The kickback runs were made before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm after the crossing runs; at tt that moves tap 1 by less than 0.1 mV and the other taps by less. Every ramp and tone above ran with the wide switch. A whole CI holds three fast and three slow ramps at 0.2 LSB. On a machine 2.2 times slower, which has been seen, the same CI would take about 70 minutes, inside CI's 120, and the move onto fifteen extracted slices is expected to double each ramp's CPU time. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The kickback runs were made before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm after the crossing runs; at tt that moves tap 1 by less than 0.1 mV and the other taps by less. Every ramp and tone above ran with the wide switch. A whole CI holds three fast and three slow ramps at 0.2 LSB. On a machine 2.2 times slower, which has been seen, the same CI would take about 70 minutes, inside CI's 120, but the one converter run on fifteen extracted slices took about twice a schematic ramp's CPU time, so the move onto them needs a drawn slice with fewer parasitic elements or a shorter CI ramp to stay within 45 minutes. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
 ### Amplifier sizing
 
@@ -122,7 +122,7 @@ make test           # Tcl measurement tests, controller tests, then signoff run
 | `make layout` | draws the comparator slice, the sampler and the gate driver in Magic (`layout/slice.tcl`), checks each with Magic DRC, the kit's KLayout deck and netgen LVS, and prints the quiet nets' capacitance from the extraction beside the redraw's targets; `make draw` only draws |
 | `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `make layout`, `signoff run signoff/slice.toml`, `signoff run signoff/citrine.toml` |
 
-The whole-converter ramps are long: at 0.2 LSB a conversion a fast ramp takes about 20 CPU minutes on one ngspice thread and a slow one about 24, so CI runs both at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`) and print the tone's SNDR beside its codes. `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
+The whole-converter ramps are long: at 0.2 LSB a conversion a fast ramp takes 16 to 20 CPU minutes on one ngspice thread and a slow one 22 to 25 (the last two CIs), so CI runs both at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`) and print the tone's SNDR beside its codes. `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
 
 ## Tools
 
