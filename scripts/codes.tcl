@@ -287,6 +287,15 @@ proc codes::median {values} {
     return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
 }
 
+# Median spacing of an ascending list of at least two times.
+proc codes::median_spacing {times} {
+    set spacings {}
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        lappend spacings [expr {$later - $earlier}]
+    }
+    return [median $spacings]
+}
+
 proc codes::ideal_code {vin vlow lsb bits} {
     set code [expr {int(floor(($vin - $vlow) / $lsb))}]
     set top [expr {(1 << $bits) - 1}]
@@ -307,11 +316,7 @@ proc codes::conversions {columns vdd latency bits lead} {
     if {[llength $instants] < 2} {
         fail "fewer than two sampling instants (trk falls through [expr {$vdd / 2.0}] V) to judge"
     }
-    set spacings {}
-    foreach earlier [lrange $instants 0 end-1] later [lrange $instants 1 end] {
-        lappend spacings [expr {$later - $earlier}]
-    }
-    set period [median $spacings]
+    set period [median_spacing $instants]
     if {$period <= 0} {
         fail "sampling instants are not spaced apart"
     }

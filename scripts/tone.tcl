@@ -139,11 +139,7 @@ set conversions [lrange $conversions end-[expr {$record - 1}] end]
 # The record's codes, and the ideal codes of its inputs, fitted at the known frequency; the sample
 # period is the median spacing of the record's instants.
 set instants [lmap conversion $conversions {lindex $conversion 2}]
-set spacings {}
-foreach earlier [lrange $instants 0 end-1] later [lrange $instants 1 end] {
-    lappend spacings [expr {$later - $earlier}]
-}
-set omega [expr {2.0 * acos(-1.0) * $cycles / ($record * [codes::median $spacings])}]
+set omega [expr {2.0 * acos(-1.0) * $cycles / ($record * [codes::median_spacing $instants])}]
 set codes [lmap conversion $conversions {lindex $conversion 1}]
 set ideal [lmap conversion $conversions {codes::ideal_code [lindex $conversion 0] $vlow $lsb $bits}]
 set fit [sine_fit $instants $codes $omega "the record's codes"]

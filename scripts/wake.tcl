@@ -24,11 +24,7 @@ if {[llength $releases] == 0} {
 }
 set period ""
 if {[llength $clock_edges] >= 2} {
-    set spacings {}
-    foreach earlier [lrange $clock_edges 0 end-1] later [lrange $clock_edges 1 end] {
-        lappend spacings [expr {$later - $earlier}]
-    }
-    set period [codes::median $spacings]
+    set period [codes::median_spacing $clock_edges]
 }
 
 # EXPECTED CODES
