@@ -11,13 +11,17 @@ VLEVEL level 0 0.9
 XSAMP LEVEL LEVEL PLATE 0 VDD 0 VDD 0 sampler
 XAMP PLATE X3 P1 P2 P3 LEGB VDD VDD 0 amp
 XLAT X3 0 VDD D VDD 0 latch
-CBP1 PLATE 0 15f
-CWP PLATE 0 2f
-CBP2 XAMP.O1 0 7.5f
-CBP3 XAMP.O2 0 7.5f
-CWO1 XAMP.O1 0 2f
-CWO2 XAMP.O2 0 2f
-CWX3 X3 0 2f
+CPL PLATE 0 18.4f
+CPG1 PLATE XAMP.G1 4.8f
+CG1 XAMP.G1 0 17.8f
+CGO1 XAMP.G1 XAMP.O1 4.9f
+CO1 XAMP.O1 0 27.7f
+CG2 XAMP.G2 0 21.9f
+CGO2 XAMP.G2 XAMP.O2 3.8f
+CO2 XAMP.O2 0 24.0f
+CG3 XAMP.G3 0 20.9f
+CGO3 XAMP.G3 X3 4.3f
+CX3 X3 0 18.0f
 CD D 0 30f
 .ends az_copy
 

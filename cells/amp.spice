@@ -2,45 +2,49 @@
 
 * Inverter sizes follow "Optimization of Chopper Amplifiers for Speed and Gain" (Fotouhi),
 * Sections II and III: V1 from eq. 7, A1 from eq. 9, Td from eqs. 10 to 16, coupling loss from eq. 17.
+* With the drawn loads, a stage's gain at LAT is set by its coupling capacitor against its own input
+* capacitance and gate-drain overlap (eqs. 17 and 18) rather than by A1, so C2 and C3 are large and the
+* inverters narrow. The pfets are 0.18 um long because at ss_cold they set the current. C1 stays at
+* 100 fF: at 150 fF the slice bench got the first conversion after a 350 mV step wrong at ss_cold.
 
 * STAGE 1
 XC1 G1 IN sky130_fd_pr__cap_mim_m3_1 w=13.84 l=3.46 $ 100 fF, top plate on the gate; long and low, so the nfet row and its lines to the channel stay short
-XH1A H1A PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=8.25 l=0.15 ad=2.39 as=2.39 pd=17.1 ps=17.1 $ as wide as XP1A, drops 25 mV at tt
-XP1A O1 G1 H1A VDD sky130_fd_pr__pfet_01v8 w=8.25 l=0.25 ad=2.39 as=2.39 pd=17.1 ps=17.1 $ Wp = 0.75 Wn for m = 1.8
-XN1A O1 G1 F1A VSS sky130_fd_pr__nfet_01v8_lvt w=11.0 l=0.35 ad=3.19 as=3.19 pd=22.6 ps=22.6 $ 65 uA at tt; m 1.8, L 0.35/0.25, V1 0.65 V, A1 51, Av 6.7, Td 0.52 ns
-XF1A F1A PDN VSS VSS sky130_fd_pr__nfet_01v8 w=3.63 l=0.15 ad=1.05 as=1.05 pd=7.84 ps=7.84 $ a third of XN1A, drops 13 mV at tt
-XH1B H1B ENB_N VDD VDD sky130_fd_pr__pfet_01v8 w=17.2 l=0.15 ad=4.99 as=4.99 pd=35.0 ps=35.0 $ as wide as XP1B
-XP1B O1 G1 H1B VDD sky130_fd_pr__pfet_01v8 w=17.2 l=0.25 ad=4.99 as=4.99 pd=35.0 ps=35.0 $ same ratio as leg A, so V1 holds in both modes
-XN1B O1 G1 F1B VSS sky130_fd_pr__nfet_01v8_lvt w=23.0 l=0.35 ad=6.67 as=6.67 pd=46.6 ps=46.6 $ 135 uA at tt, 200 uA with leg A
-XF1B F1B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=7.59 l=0.15 ad=2.2 as=2.2 pd=15.8 ps=15.8 $ a third of XN1B
-XS1 O1 P1 G1 VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm R near 2 keeps 70 deg of margin with the plate floating
-XD1 G1 P1_N G1 VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ trimmed with XD3 on the drawn slice (see DUMMY TRIM)
+XH1A H1A PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.85 l=0.15 ad=1.12 as=1.12 pd=8.28 ps=8.28 $ as wide as XP1A, drops 50 mV at tt
+XP1A O1 G1 H1A VDD sky130_fd_pr__pfet_01v8 w=3.85 l=0.18 ad=1.12 as=1.12 pd=8.28 ps=8.28 $ Wp = 0.5 Wn keeps V1 near 0.63 V at ss_cold
+XN1A O1 G1 F1A VSS sky130_fd_pr__nfet_01v8_lvt w=7.7 l=0.35 ad=2.23 as=2.23 pd=16.0 ps=16.0 $ 55 uA at tt; L 0.35/0.18, V1 0.66 V, A1 34
+XF1A F1A PDN VSS VSS sky130_fd_pr__nfet_01v8 w=3.85 l=0.15 ad=1.12 as=1.12 pd=8.28 ps=8.28 $ half of XN1A, drops 11 mV at tt
+XH1B H1B ENB_N VDD VDD sky130_fd_pr__pfet_01v8 w=12.1 l=0.15 ad=3.51 as=3.51 pd=24.8 ps=24.8 $ as wide as XP1B
+XP1B O1 G1 H1B VDD sky130_fd_pr__pfet_01v8 w=12.1 l=0.18 ad=3.51 as=3.51 pd=24.8 ps=24.8 $ same ratio as leg A, so V1 holds in both modes
+XN1B O1 G1 F1B VSS sky130_fd_pr__nfet_01v8_lvt w=24.2 l=0.35 ad=7.02 as=7.02 pd=49.0 ps=49.0 $ three times leg A: 175 uA at tt, 230 uA with leg A
+XF1B F1B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=12.1 l=0.15 ad=3.51 as=3.51 pd=24.8 ps=24.8 $ half of XN1B
+XS1 O1 P1 G1 VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps 81 deg of margin with the plate floating
+XD1 G1 P1_N G1 VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ trimmed with XD3 on the drawn slice (see DUMMY TRIM)
 XK1 O1 PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, holds the output low in power-down
 
 * STAGE 2
-XC2 G2 O1 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=2.4 $ 50 fF, top plate on the gate; as low as C1
-XH2A H2A PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 ad=1.48 as=1.48 pd=10.8 ps=10.8 $ as wide as XP2A
-XP2A O2 G2 H2A VDD sky130_fd_pr__pfet_01v8 w=5.1 l=0.25 ad=1.48 as=1.48 pd=10.8 ps=10.8 $ Wp = 0.75 Wn for m = 1.8
-XN2A O2 G2 F2A VSS sky130_fd_pr__nfet_01v8_lvt w=6.8 l=0.35 ad=1.97 as=1.97 pd=14.2 ps=14.2 $ 40 uA at tt; m 1.8, L 0.35/0.25, V1 0.65 V, A1 51, Av 5.7, Td 0.86 ns
-XF2A F2A PDN VSS VSS sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 ad=0.65 as=0.65 pd=5.06 ps=5.06 $ a third of XN2A
-XH2B H2B ENB_N VDD VDD sky130_fd_pr__pfet_01v8 w=10.2 l=0.15 ad=2.96 as=2.96 pd=21.0 ps=21.0 $ as wide as XP2B
-XP2B O2 G2 H2B VDD sky130_fd_pr__pfet_01v8 w=10.2 l=0.25 ad=2.96 as=2.96 pd=21.0 ps=21.0 $ same ratio as leg A
-XN2B O2 G2 F2B VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=0.35 ad=3.94 as=3.94 pd=27.8 ps=27.8 $ 80 uA at tt, 120 uA with leg A
-XF2B F2B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4.49 l=0.15 ad=1.3 as=1.3 pd=9.56 ps=9.56 $ a third of XN2B
-XS2 O2 P2 G2 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.19 V of overdrive at ss_cold, 70 deg of margin at tt
+XC2 G2 O1 sky130_fd_pr__cap_mim_m3_1 w=16.96 l=4.24 $ 150 fF, top plate on the gate; 3.4 times the stage's gate capacitance in fast mode
+XH2A H2A PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ as wide as XP2A
+XP2A O2 G2 H2A VDD sky130_fd_pr__pfet_01v8 w=2.38 l=0.18 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ Wp = 0.5 Wn, as in stage 1
+XN2A O2 G2 F2A VSS sky130_fd_pr__nfet_01v8_lvt w=4.76 l=0.35 ad=1.38 as=1.38 pd=10.1 ps=10.1 $ 34 uA at tt; L 0.35/0.18, V1 0.66 V, A1 34
+XF2A F2A PDN VSS VSS sky130_fd_pr__nfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ half of XN2A
+XH2B H2B ENB_N VDD VDD sky130_fd_pr__pfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=14.9 ps=14.9 $ as wide as XP2B
+XP2B O2 G2 H2B VDD sky130_fd_pr__pfet_01v8 w=7.14 l=0.18 ad=2.07 as=2.07 pd=14.9 ps=14.9 $ same ratio as leg A
+XN2B O2 G2 F2B VSS sky130_fd_pr__nfet_01v8_lvt w=14.28 l=0.35 ad=4.14 as=4.14 pd=29.1 ps=29.1 $ three times leg A: 105 uA at tt, 140 uA with leg A
+XF2B F2B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=14.9 ps=14.9 $ half of XN2B
+XS2 O2 P2 G2 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.16 V of overdrive at ss_cold, 80 deg of margin at tt
 XD2 G2 P2_N G2 VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.4 of XS2, trimmed on the drawn slice
 XK2 O2 PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, holds the output low in power-down
 
 * STAGE 3
-XC3 G3 O2 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=2.4 $ 50 fF, top plate on the gate; as low as C1
-XH3A H3A PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 ad=1.48 as=1.48 pd=10.8 ps=10.8 $ as wide as XP3A
-XP3A OUT G3 H3A VDD sky130_fd_pr__pfet_01v8 w=5.1 l=0.25 ad=1.48 as=1.48 pd=10.8 ps=10.8 $ Wp = 0.75 Wn for m = 1.8
-XN3A OUT G3 F3A VSS sky130_fd_pr__nfet_01v8_lvt w=6.8 l=0.35 ad=1.97 as=1.97 pd=14.2 ps=14.2 $ 40 uA at tt; m 1.8, L 0.35/0.25, V1 0.65 V, A1 51, Td 0.2 ns into the latch
-XF3A F3A PDN VSS VSS sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 ad=0.65 as=0.65 pd=5.06 ps=5.06 $ a third of XN3A
-XH3B H3B ENB_N VDD VDD sky130_fd_pr__pfet_01v8 w=10.2 l=0.15 ad=2.96 as=2.96 pd=21.0 ps=21.0 $ as wide as XP3B
-XP3B OUT G3 H3B VDD sky130_fd_pr__pfet_01v8 w=10.2 l=0.25 ad=2.96 as=2.96 pd=21.0 ps=21.0 $ same ratio as leg A
-XN3B OUT G3 F3B VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=0.35 ad=3.94 as=3.94 pd=27.8 ps=27.8 $ 80 uA at tt, 120 uA with leg A
-XF3B F3B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=4.49 l=0.15 ad=1.3 as=1.3 pd=9.56 ps=9.56 $ a third of XN3B
+XC3 G3 O2 sky130_fd_pr__cap_mim_m3_1 w=16.96 l=4.24 $ 150 fF, top plate on the gate; as C2
+XH3A H3A PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ as wide as XP3A
+XP3A OUT G3 H3A VDD sky130_fd_pr__pfet_01v8 w=2.38 l=0.18 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ Wp = 0.5 Wn, as in stage 1
+XN3A OUT G3 F3A VSS sky130_fd_pr__nfet_01v8_lvt w=4.76 l=0.35 ad=1.38 as=1.38 pd=10.1 ps=10.1 $ 34 uA at tt; L 0.35/0.18, V1 0.66 V, A1 34; two units of the latch's REF
+XF3A F3A PDN VSS VSS sky130_fd_pr__nfet_01v8 w=2.38 l=0.15 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ half of XN3A
+XH3B H3B ENB_N VDD VDD sky130_fd_pr__pfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=14.9 ps=14.9 $ as wide as XP3B
+XP3B OUT G3 H3B VDD sky130_fd_pr__pfet_01v8 w=7.14 l=0.18 ad=2.07 as=2.07 pd=14.9 ps=14.9 $ same ratio as leg A
+XN3B OUT G3 F3B VSS sky130_fd_pr__nfet_01v8_lvt w=14.28 l=0.35 ad=4.14 as=4.14 pd=29.1 ps=29.1 $ three times leg A: 105 uA at tt, 140 uA with leg A
+XF3B F3B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=14.9 ps=14.9 $ half of XN3B
 XS3 OUT P3 G3 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XS2
 XD3 G3 P3_N G3 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.35 of XS3, trimmed on the drawn slice
 XK3 OUT PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, holds the output low in power-down
@@ -55,6 +59,7 @@ XK3 OUT PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * since widened it trips 0.1 and 3.8 mV low (signoff sim signoff/slice.toml offset). The trim's effect is
 * not linear: 1 um less on XD1 alone moved tt by 8 mV at these sizes. In the schematic alone the dummies
 * barely matter, because each stage's release residue is auto-zeroed by the next stage.
+* These widths were found with the earlier stage sizes. Repeat the trim on the slice drawn with the present ones.
 
 * LOCAL CONTROL
 XNPDI PDN_N PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives six headers and three clamps

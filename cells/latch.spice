@@ -5,10 +5,10 @@
 * its leg A tied as a diode. The same units give REF the same V1 over the corners, and IN drives the
 * input pair with no gain stage of its own in front: an inverter of 6 to 12 uA there could not move the
 * 25 to 30 fF that the drawn slice puts on its output before LAT, and at ss_cold left the latch undecided.
-XHR HR PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.55 l=0.15 ad=0.739 as=0.739 pd=5.68 ps=5.68 $ one unit of XH3A
-XPR REF REF HR VDD sky130_fd_pr__pfet_01v8 w=2.55 l=0.25 ad=0.739 as=0.739 pd=5.68 ps=5.68 $ one unit of XP3A
-XNR REF REF FR VSS sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.35 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ one unit of XN3A, so it draws what one unit of stage 3 draws
-XFR FR PDN VSS VSS sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82 $ half of XF3A, as XF3A is to its two units
+XHR HR PDN_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.19 l=0.15 ad=0.345 as=0.345 pd=2.96 ps=2.96 $ one unit of XH3A
+XPR REF REF HR VDD sky130_fd_pr__pfet_01v8 w=1.19 l=0.18 ad=0.345 as=0.345 pd=2.96 ps=2.96 $ one unit of XP3A
+XNR REF REF FR VSS sky130_fd_pr__nfet_01v8_lvt w=2.38 l=0.35 ad=0.69 as=0.69 pd=5.34 ps=5.34 $ one unit of XN3A, so it draws what one unit of stage 3 draws
+XFR FR PDN VSS VSS sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.345 as=0.345 pd=2.96 ps=2.96 $ half of XF3A, as XF3A is to its two units
 XKR REF PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ smallest, holds REF low in power-down
 
 * REGENERATIVE LATCH
@@ -18,11 +18,11 @@ XKR REF PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * rises first. IN above REF lets QA rise, and D follows QA.
 XNL LATB LAT VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the tail and four resets: LATB falls in about 0.2 ns into 40 fF drawn at tt
 XPL LATB LAT VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XNL: the reset has a whole slot
-XMT TAIL LATB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ twice an input device
-XMA SA REF TAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet pair that it replaces, for the pfet's mobility
-XMB SB IN TAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMA
-XPA QA QB SA VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the input pair
-XPB QB QA SB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XPA
+XMT TAIL LATB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice an input device
+XMA SA REF TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the nfet pair that it replaces, for the pfet's mobility
+XMB SB IN TAIL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMA
+XPA QA QB SA VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the input pair
+XPB QB QA SB VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XPA
 XNA QA QB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the decision while LAT is high
 XNB QB QA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNA
 XRA QA LATB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset has a whole slot

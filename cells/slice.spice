@@ -23,13 +23,23 @@ XPOB P1Y P1X VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=4.
 XNOC P1L P1Y VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 30 ps fall into XS1 and its dummy driver
 XPOC P1L P1Y VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ twice XNOC
 
-* P3L = P3 OR P2
+* P3L = P3 OR P2D
 XNO4 P3X P3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the series pfets
-XNO5 P3X P2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the series pfets
+XNO5 P3X P2D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the series pfets
 XPO4 P3X P3 PO4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series; P3X's rise starts P3L's fall, 0.45 ns at ss_cold drawn at half this
-XPO5 PO4 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series; P3X's rise starts P3L's fall
+XPO5 PO4 P2D VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ two in series; P3X's rise starts P3L's fall
 XNO6 P3L P3X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ P3L carries about 110 fF drawn (the channel's length and its own wide drivers)
 XPO6 P3L P3X VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ twice XNO6
+
+* P2D = P2 WITH A SLOW FALL
+* Stage 3 stays closed for about three of its loop constants (0.17 ns at ss_cold) after stage 2 opens, so
+* it takes up the charge that stage 2's release puts on O2. The weak XPD1 charging P2B sets the delay:
+* drawn, P3L falls 0.53 ns after P2 at ss_cold and 0.39 ns at tt. A gate load on P2B doubled it and cost
+* a fifth of the chain gain, because CMPL closes the reference gate only after P3L.
+XND1 P2B P2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall, P3L rises soon after P2
+XPD1 P2B P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow rise of P2B, the delay
+XND2 P2D P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall into XNO5 and XPO5
+XPD2 P2D P2B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise into XNO5 and XPO5
 
 * CMPL = CMP AND NOT P3L
 XNO7 CMPB CMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CMPB waits on this edge: 0.4 ns at ss_cold drawn at 0.42 um

@@ -6,7 +6,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 if {![info exists drawing_each]} {
     set drawing_each 1
     foreach top {slice sampler trk_driver} {
-        unset -nocomplain reach
         source [info script]
     }
     writeall force
@@ -80,453 +79,569 @@ foreach device [flatten $cells $top "" [dict create {*}[join [lmap port $ports {
 }
 
 # FLOORPLAN
-# Nfets and the MIM capacitors sit in the lower row, pfets in the upper row, and every net runs on one
-# metal3 track of the channel between them. Nfet pins rise on metal2 and pfet pins drop on metal4, so the
-# two rows never compete for a column. Matched legs are split into equal units and interleaved.
-proc block {prefix names} { lmap name $names {expr {$prefix eq "" ? $name : "$prefix.$name"}} }
+# The slice is drawn in signal-flow order, left to right, one region after another. Nfets stand on the
+# VSS rail, pfets hang from the VDD rail, and every net inside the slice runs on a metal3 track of the
+# channel between them, at the index written below for it. Nets that share an index stay apart along
+# it. Control lines that reach several blocks run in a band of metal3 tracks under the VSS rail. A
+# band-gated nfet takes its gate from the band on a metal2 stub from below, so that its line never
+# enters the channel; a drop (DROP.net in the nfet row) joins a net's channel track to its band track
+# on metal4, and each drop gathers the stubs of its net nearest to it. A number in a row is extra
+# space in um. Each region is a list of nfets and a list of pfets.
+proc block {prefix names} {
+    lmap name $names {expr {$prefix eq "" || [regexp {^(DROP|TIE|ALIGN)\.} $name] || [string is double -strict $name] ? $name : "$prefix.$name"}}
+}
 
-# The nets that hold a sample or an auto-zeroed gate are quiet nets, and high nets sit beside them in a
-# pfet; see CHANNEL. Wide devices stand their contacts farther from the gate; see DRAWING HELPERS.
 switch $top {
 slice {
-set split {
-    XAMP.XN1B 6 XAMP.XN2B 4 XAMP.XN3B 4
-    XAMP.XH2B 4 XAMP.XP2B 4 XAMP.XH3B 4 XAMP.XP3B 4
-    XSAMP.XPIN 1 XSAMP.XPREF 1
+set regions [list \
+    {XND1 XND2 XNO4 XNO5 XNO6 DROP.P2} {XPD1 XPD2 XPO4 XPO5 XPO6} \
+    {XNO7 XNO8 XNO9 DROP.P3L DROP.CMPL} {XPO7 XPO8 XPO9} \
+    {XAMP.XND3I XAMP.XND2I DROP.XAMP.P3_N DROP.P2 DROP.XAMP.P2_N} {XAMP.XPD3I XAMP.XPD2I} \
+    {XAMP.XNPDI XAMP.XNEA XAMP.XNEB XAMP.XNENI DROP.PDN DROP.XAMP.PDN_N DROP.XAMP.ENB_N DROP.XAMP.ENB} \
+        {XAMP.XPPDI XAMP.XPEA XAMP.XPEB XAMP.XPENI} \
+    {DROP.TRKN DROP.TRKP XNO0 XNO1 XNO2 XNO3 XNOT XNOB XNOC} {XPO0 XPO1 XPO2 XPO3 XPOT XPOB XPOC} \
+    {XAMP.XND1I DROP.P1L DROP.XAMP.P1_N} {XAMP.XPD1I} \
+    {DROP.TRKN DROP.TRKP DROP.CMPL XSAMP.XNINV XSAMP.XNREF XSAMP.XNIN XSAMP.XNDUM} \
+        {XSAMP.XPINV XSAMP.XPREF XSAMP.XPIN XSAMP.XPDUM}]
+# Each stage's pfets stand over its nfets, so that its input and output tracks run side by side only
+# as far as the inverter, with a VSS track between them.
+foreach stage {1 2 3} {
+    lappend regions \
+        [block XAMP "XC$stage DROP.XAMP.PDN_N DROP.XAMP.ENB_N XD$stage XS$stage TIE.VSS XN${stage}A XN${stage}B XK$stage XF${stage}A XF${stage}B"] \
+        [block XAMP "ALIGN.XAMP.XN${stage}A XP${stage}A XP${stage}B XH${stage}A XH${stage}B"]
 }
-# The sampler's pfet gates stay whole: in two units, XPIN put two TRKP lines beside the plate against one
-# TRKN line in XNIN, and XPREF two CMPB lines against one CMPL line.
-
-set lower [concat \
-    DUMMY \
-    [block "" {XNO0 XNO1 XNO2 XNO3 XNOT XNOB XNOC XNO4 XNO5 XNO6 XNO6 XNO7 XNO8 XNO9}] \
-    [block XSAMP {XNINV XNIN XNDUM XNREF}] \
-    [block XAMP {XC1 XC2 XC3}] \
-    DUMMY [block XAMP {XD1 XS1 XK1 XF1B XF1A XF1B XN1B XN1A XN1B XN1B XN1A XN1B XN1B XN1A XN1B}] DUMMY \
-    [block XAMP {XD2 XS2 XK2 XF2A XF2B XN2B XN2A XN2B XN2B XN2A XN2B}] DUMMY \
-    [block XAMP {XD3 XS3 XK3 XF3A XF3B XN3B XN3A XN3B XN3B XN3A XN3B}] DUMMY \
-    [block XAMP {XNPDI XNEA XNEB XNENI XND1I XND2I XND3I}] \
-    [block XLAT {XFR XNR XKR XNL XRSA XRA XNA XNB XRB XRSB XN1A XN1B XN2A XN2B XNPD}] \
-    DUMMY]
-
-set upper [concat \
-    DUMMY \
-    [block "" {XPO0 XPO1 XPO2 XPO3 XPOT XPOB XPOC XPO4 XPO4 XPO5 XPO5 XPO6 XPO6 XPO6 XPO6 XPO7 XPO8 XPO8 XPO9 XPO9}] \
-    [block XSAMP {XPINV XPIN XPDUM XPREF}] \
-    DUMMY [block XAMP {XH1B XH1A XH1B XH1B XH1A XH1B XP1B XP1A XP1B XP1B XP1A XP1B}] DUMMY \
-    [block XAMP {XH2B XH2A XH2B XH2B XH2A XH2B XP2B XP2A XP2B XP2B XP2A XP2B}] DUMMY \
-    [block XAMP {XH3B XH3A XH3B XH3B XH3A XH3B XP3B XP3A XP3B XP3B XP3A XP3B}] DUMMY \
-    [block XAMP {XPPDI XPEA XPEB XPENI XPD1I XPD2I XPD3I}] \
-    [block XLAT {XHR XPR XPL XPA XMA XMT XMT XMB XPB XP1A XP1B XP2A XP2B XPPD}] \
-    DUMMY]
-
-set wide {
-    XAMP.XP1A XAMP.XP1B XAMP.XN1A XAMP.XN1B XAMP.XP2A XAMP.XP2B XAMP.XN2A XAMP.XN2B
-    XAMP.XP3A XAMP.XP3B XAMP.XN3A XAMP.XN3B
-    XAMP.XS1 XAMP.XD1 XAMP.XS2 XAMP.XD2 XAMP.XS3 XAMP.XD3
-    XSAMP.XNIN XSAMP.XPIN XSAMP.XNDUM XSAMP.XPDUM XSAMP.XNREF XSAMP.XPREF
-    XLAT.XMA XLAT.XMB XLAT.XPA XLAT.XPB XLAT.XNA XLAT.XNB
+lappend regions \
+    [block XLAT {DROP.PDN DROP.LAT XFR XNR XKR XNPD XNL XRSA XRSB XRA XRB XNA XNB XN1A XN2A XN1B XN2B}] \
+    [block XLAT {XHR XPR XPPD 1.0 XPL XMT XMA XMB XPA XPB XP1A XP2A XP1B XP2B}]
+set band [concat XAMP.PDN_N XAMP.ENB_N PDN XAMP.ENB LAT XAMP.P3_N P3L XAMP.P2_N P2 XAMP.P1_N P1L CMPL TRKP TRKN]
+set banded [concat \
+    [block XSAMP {XNREF XNIN XNDUM}] \
+    [block XAMP {XF1A XF1B XD1 XS1 XK1 XF2A XF2B XD2 XS2 XK2 XF3A XF3B XD3 XS3 XK3}]]
+set tracks {
+    0 {P3 CMP XAMP.P3_N LEGB TRKN XAMP.P1_N XAMP.F1A XAMP.F2A XAMP.F3A LAT XLAT.QA}
+    1 {P3X CMPB XAMP.P2_N XAMP.PDN_N TRKB XSAMP.CMPB XLAT.PDN_N XLAT.LATB}
+    2 {PO4 PO8 PDN P1 VIN XAMP.F1B XAMP.F2B XAMP.F3B XLAT.QB}
+    3 {CMPL XAMP.ENB_N P1B XLAT.HR D}
+    4 {P2 XAMP.ENX TRKP XAMP.G1 XAMP.G2 XAMP.G3 XLAT.REF}
+    5 {P3L XAMP.ENB P1X VREF VSS XLAT.FR XLAT.NA}
+    6 {P2B NO2 PLATE XAMP.O1 XAMP.O2 X3 XLAT.NB2}
+    7 {P2D NO3 XAMP.H1A XAMP.H2A XAMP.H3A XLAT.SA}
+    8 {P1Y XAMP.H1B XAMP.H2B XAMP.H3B XLAT.TAIL XLAT.NB}
+    9 {P1L XLAT.SB}
 }
-set quiet {PLATE XAMP.G1 XAMP.G2 XAMP.G3 XLAT.QA XLAT.QB}
-set high {TRKP TRKN XSAMP.CMPB XAMP.O1 XAMP.O2 X3}
 }
 sampler {
-set split {XPIN 1 XPREF 1}
-set lower {DUMMY XNINV XNIN XNDUM XNREF DUMMY}
-set upper {DUMMY XPINV XPIN XPDUM XPREF DUMMY}
-set wide {XNIN XPIN XNDUM XPDUM XNREF XPREF}
-set quiet {OUT}
-set high {TRKP TRKN CMPB}
+set regions {{DROP.TRKN DROP.TRKP DROP.CMP XNINV XNREF XNIN XNDUM} {XPINV XPREF XPIN XPDUM}}
+set band {CMP TRKP TRKN}
+set banded {XNREF XNIN XNDUM}
+set tracks {
+    0 {TRKN}
+    1 {CMPB}
+    2 {VIN}
+    3 {CMP}
+    4 {TRKP}
+    5 {VREF}
+    6 {OUT}
+}
 }
 trk_driver {
-set split {}
-set lower {DUMMY XNCB XNG1 XNG2 XNPS XNSA XNN1 XNX1 XNX2 XNP1 XNN2 XNX3 XNX4 XNP2 XNN3 XNN3 XNP3 XNP3 DUMMY}
-set upper {DUMMY XPCB XPG1 XPG2 XPPS XPSA XPN1 XPX1 XPX2 XPP1 XPN2 XPN2 XPX3 XPX4 XPP2 XPP2
-           XPN3 XPN3 XPN3 XPN3 XPP3 XPP3 XPP3 XPP3 DUMMY}
-set wide {}
-set quiet {}
-set high {}
+set regions {
+    {XNCB XNG1 XNG2 TIE.VSS XNPS XNSA} {XPCB XPG1 XPG2 TIE.VDD XPPS XPSA}
+    {XNN1 XNX1 XNX2 XNP1} {XPN1 XPX1 XPX2 XPP1}
+    {XNN2 XNX3 XNX4 XNP2} {XPN2 XPX3 XPX4 XPP2}
+    {XNN3 XNP3} {XPN3 XPP3}
+}
+set band {}
+set banded {}
+set tracks {
+    0 {CMP TRKN1 TRKN}
+    1 {CMPB TRKP1 TRKP}
+    2 {TRK TRKN2}
+    3 {STACK TRKP2}
+    4 {VIN VSS}
+    5 {VDD}
+    6 {GATEB}
+    7 {SPLITN}
+    8 {SPLITP}
+}
 }
 default { error "no floorplan for $top" }
 }
 
-set contact_offset 0.75 ;# source and drain contacts from the gate centre
-# A device's gate line runs between its drain and source lines. In the amplifier's inverters, 0.75 um
-# let the gate and drain lines of one stage couple 11 to 12 fF, which the stage's gain multiplies
-# (Miller). In the sampler's gates and in the feedback switches and their dummies, the gate lines couple
-# their edges onto the plate and the stage inputs, each fF moving the trip point by 9 to 23 mV in the
-# extracted slice. These devices stand their contacts 1.5 um from the gate.
-set wide_offset 1.5
-proc offset {name} { expr {$name in $::wide ? $::wide_offset : $::contact_offset} }
-proc ring_width {name} { expr {2 * [offset $name] + 1.14} }
-set ring_gap 0.5        ;# wells of neighbours overlap
+# DEVICES
+# Wide devices get an even number of fingers of at most 3 um, so that both outer diffusions are
+# sources and every drain is shared by two fingers. Contacts stand at the kit's minimum from the gate.
+# Poly contacts are drawn on every finger at both ends; below 0.26 um the finger pitch is stretched to
+# 0.55 um to make room for them, which costs 0.11 um of drain per finger at 0.15 um.
+set finger_max 3.0
 set pitch 0.7           ;# metal3 tracks
-
-# DRAWING HELPERS
-# With drawing off the procedures only record where each pin will be, to plan the channel.
-set drawing 0
+set nfet_gap 0.9        ;# gate stub to the next strip 0: a source stub and the vias between
+set pfet_gap 1.35       ;# metal4 stubs need 0.3 um of space
+set column 0.9          ;# a drop
 
 proc um {value} { format %.3fum [expr {round($value * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    if {!$::drawing} return
     box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
                [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
 proc via {type x y} {
-    if {!$::drawing} return
     set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $type]
     box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
     sky130::${type}_draw
 }
 
+# A via on a diffusion strip keeps its metal1 and metal2 as narrow as the strip and stretches them
+# along it instead, to clear the next strip.
+proc strip_via {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+# Metal3 between stacked vias must meet the area rule.
+proc stack {x y {from via2}} {
+    if {$from eq "via1"} { via via1 $x $y }
+    via via2 $x $y
+    via via3 $x $y
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+}
+
+proc fingers {w} {
+    if {$w <= $::finger_max} { return 1 }
+    expr {2 * int(ceil($w / (2.0 * $::finger_max)))}
+}
+
+proc strip_pitch {l nf} { expr {($nf > 1 && $l < 0.26 ? 0.26 : $l) + 0.29} }
+
+# Generates a device, then moves it so that its middle lies at x, y.
 proc generate {model name x y params} {
-    if {!$::drawing} return
     set p [sky130::${model}_defaults]
     foreach {key value} $params { dict set p $key $value }
-    box values [um $x] [um $y] [um $x] [um $y]
+    box values 0 0 0 0
     magic::gencell sky130::$model $name {*}$p
+    select cell $name
+    lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0}]
+    if {$dx > 0} { move e [um $dx] } elseif {$dx < 0} { move w [um [expr {-$dx}]] }
+    if {$dy > 0} { move n [um $dy] } elseif {$dy < 0} { move s [um [expr {-$dy}]] }
+    select clear
+    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
 }
 
-proc pin {net kind x y} {
-    global pins
-    dict lappend pins $net [list $kind $x $y]
-}
+# A stub is a vertical wire from a device pin to the channel, the band or a rail:
+# {net layer x y_from target}, the target being "track", "band" or "rail".
+proc stub {net layer x y target} { lappend ::stubs [list $net $layer $x $y $target] }
 
-# Both poly contacts are drawn so that the device sits in the middle of its guard ring. The spare one
-# gets a metal1 pad, because the generator leaves too little metal1 on it for the area rule.
-# The ring lies on the row's rail, which ties it through a contact at its centre.
-proc fet {name model w l x rail nets {contact_offset 0.75}} {
-    set ring_width [expr {2 * $contact_offset + 1.14}]
-    set upper [string match *pfet* $model]
-    set poly_offset [expr {$upper ? 0.32 : 0.275}]
-    set height [expr {$w + 2 * $poly_offset + 1.02}]
-    # Every device abuts the channel, so that its pin lines are short whatever its width; its ring
-    # reaches the row's rail on a metal1 strap. While the channel is planned, the reach is not known.
-    set kind [expr {$upper ? "p" : "n"}]
-    set reach [expr {[info exists ::reach($kind)] ? $::reach($kind) : $height}]
-    set y [expr {$upper ? $rail - $reach : $rail + $reach - $height}]
-    set edge [expr {$upper ? $y + $height : $y}]
-    generate $model $name $x $y [list w $w l $l gate_to_diffcont [expr {$contact_offset - $l / 2.0}]]
+# Draws a fet with strip 0 at x. Drains (odd strips) are strapped on metal2 at the end facing the
+# channel, sources (even strips) at the far end, where the strap turns left to a source stub. The gate
+# strap joins the poly contacts on the channel side, or on the rail side for a band-gated nfet, and
+# turns right to the gate stub. Returns the x of the gate stub.
+proc fet {name x} {
+    global devices
+    lassign [dict get $devices $name] model nets params
+    lassign $nets drain gate source body
+    set pfet [string match *pfet* $model]
+    set supply [expr {$pfet ? "VDD" : "VSS"}]
+    if {$body ne $supply} { error "$name has its body on $body" }
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set nf [fingers $w]
+    set wf [expr {round(double($w) / $nf * 100.0) / 100.0}]
+    set p [strip_pitch $l $nf]
+    set settings [list w $wf l $l nf $nf guard 0 topc 1 botc 1]
+    if {$nf > 1 && $l < 0.26} { lappend settings min_effl 0.26 min_allc 0 }
 
-    set centre_x [expr {$x + $ring_width / 2.0}]
-    set centre_y [expr {$y + $height / 2.0}]
-    set side [expr {$upper ? -1 : 1}]
-    lassign $nets drain gate source
-    set pin_y [expr {$centre_y + $side * ($w / 2.0 - 0.13)}]
-    pin $drain $kind [expr {$centre_x - $contact_offset}] $pin_y
-    if {$drain eq $source && $drain ni {VSS VDD}} {
-        # A charge-cancelling dummy has its source and drain on the net that it balances. Only the drain
-        # climbs to the channel, and a metal2 strap on the side away from the gate joins the source, so that
-        # the gate line runs beside one line of that net, as in the switch that the dummy balances.
-        via via1 [expr {$centre_x + $contact_offset}] $pin_y
-        set strap_y [expr {$pin_y - $side * 0.085}]
-        rect m2 [expr {$centre_x - $contact_offset}] [expr {$strap_y - 0.1}] \
-                [expr {$centre_x + $contact_offset}] [expr {$strap_y + 0.1}]
+    # Nfets stand on the outer edge y_n, pfets hang from y_p.
+    if {$pfet} {
+        set outer $::y_p
+        set inner [expr {$outer - $wf}]
+        set side -1
+        set contact 0.32
     } else {
-        pin $source $kind [expr {$centre_x + $contact_offset}] $pin_y
+        set outer $::y_n
+        set inner [expr {$outer + $wf}]
+        set side 1
+        set contact 0.275
     }
-    pin $gate $kind $centre_x [expr {$centre_y + $side * ($w / 2.0 + $poly_offset)}]
-    set spare_y [expr {$centre_y - $side * ($w / 2.0 + $poly_offset)}]
-    rect m1 [expr {$centre_x - 0.18}] [expr {$spare_y - 0.13}] [expr {$centre_x + 0.18}] [expr {$spare_y + 0.13}]
-    rect m1 [expr {$centre_x - 0.2}] [expr {min($rail, $edge) - 0.2}] [expr {$centre_x + 0.2}] [expr {max($rail, $edge) + 0.2}]
-    via mcon $centre_x $edge
-    return $height
+    set last [expr {$x + $nf * $p}]
+    set strips [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $nf] {expr {$x + $k * $p}}]
+
+    # Vias on the strips sit 0.2 um inside the diffusion, or in its middle when it is narrow. On wide
+    # fingers the contacts cover only the middle 1.2 um, because each contact's edge along the gate
+    # couples drain to gate, which the next stage's gain multiplies.
+    set centre [expr {($outer + $inner) / 2.0}]
+    if {$wf > 1.2} {
+        lappend settings diffcov [expr {int(ceil(120.0 / ($wf - 0.12)))}]
+        set drain_y [expr {$centre + $side * 0.38}]
+        set source_y [expr {$centre - $side * 0.38}]
+    } elseif {$wf >= 1.0} {
+        set drain_y [expr {$inner - $side * 0.2}]
+        set source_y [expr {$outer + $side * 0.2}]
+    } else {
+        set drain_y [expr {($outer + $inner) / 2.0}]
+        set source_y $drain_y
+    }
+    generate $model [string map {. _} $::top.$name] [expr {$x + $nf * $p / 2.0}] [expr {($outer + $inner) / 2.0}] $settings
+    set target [expr {$pfet ? "m4" : "m2"}]
+    set dummy [expr {$drain eq $source}]
+
+    # DRAINS
+    set xs {}
+    foreach k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $nf] x_strip $strips {
+        if {$dummy || $k % 2 == 1} { lappend xs $x_strip }
+    }
+    foreach x_strip $xs { strip_via $x_strip $drain_y }
+    rect m2 [expr {[lindex $xs 0] - 0.13}] [expr {$drain_y - 0.18}] [expr {[lindex $xs end] + 0.13}] [expr {$drain_y + 0.18}]
+    set x_drain [expr {$dummy ? [lindex $strips [expr {max($nf - 1, 0)}]] : [lindex $xs end]}]
+    if {$dummy && $drain eq $supply} {
+        # A gate load with every other terminal on the rail
+        stub $drain m2 $x_drain $drain_y rail
+    } else {
+        if {$pfet} { stack $x_drain $drain_y }
+        stub $drain $target $x_drain $drain_y track
+    }
+
+    # SOURCES
+    if {!$dummy} {
+        set xs {}
+        foreach k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $nf] x_strip $strips {
+            if {$k % 2 == 0} { lappend xs $x_strip }
+        }
+        foreach x_strip $xs { strip_via $x_strip $source_y }
+        set x_source [expr {$x - 0.45}]
+        rect m2 [expr {$x_source - 0.13}] [expr {$source_y - 0.18}] [expr {[lindex $xs end] + 0.13}] [expr {$source_y + 0.18}]
+        if {$source eq $supply} {
+            stub $source m2 $x_source $source_y rail
+        } else {
+            if {$pfet} { stack $x_source $source_y }
+            stub $source $target $x_source $source_y track
+        }
+    }
+
+    # GATE
+    set banded [expr {$name in $::banded}]
+    if {$banded} {
+        set gate_y [expr {$outer - $contact}]
+    } else {
+        set gate_y [expr {$inner + $side * $contact}]
+    }
+    set gate_x [expr {$last + ($nf == 1 ? 0.75 : 0.55)}]
+    set toward [expr {$gate_y < $inner && $gate_y < $outer ? 1 : -1}]
+    rect m1 [expr {$x + $p / 2.0 - 0.15}] [expr {$gate_y + $toward * 0.1}] [expr {$gate_x + 0.18}] [expr {$gate_y - $toward * 0.15}]
+    if {$banded} {
+        via via1 $gate_x $gate_y
+        stub $gate m2 $gate_x $gate_y band
+    } elseif {$pfet} {
+        stack $gate_x $gate_y via1
+        stub $gate $target $gate_x $gate_y track
+    } else {
+        via via1 $gate_x $gate_y
+        stub $gate $target $gate_x $gate_y track
+    }
+
+    # The contacts at the other end get a strap too, for the metal1 area rule.
+    set spare_y [expr {$banded ? $inner + $side * $contact : $outer - $side * $contact}]
+    set toward [expr {$spare_y < $inner && $spare_y < $outer ? 1 : -1}]
+    rect m1 [expr {$x + $p / 2.0 - 0.15}] [expr {$spare_y + $toward * 0.1}] [expr {$last - $p / 2.0 + 0.15}] [expr {$spare_y - $toward * 0.2}]
+    return $gate_x
 }
 
-# The bottom plate is reached on metal3 beside the MIM. The top plate climbs on metal4 and drops to
-# metal2 1.34 um clear of the MIM, the spacing that unrelated metal3 needs.
-proc mim {name w l x base nets} {
-    generate sky130_fd_pr__cap_mim_m3_1 $name $x $base [list w $w l $l]
+# The bottom plate is reached on metal2 from a via beside the top plate, and the top plate climbs on
+# metal4. Returns the right edge.
+proc mim {name x} {
+    global devices
+    lassign [dict get $devices $name] model nets params
     lassign $nets top bottom
-    set right [expr {$x + $w + 0.4}]
-    set top_edge [expr {$base + $l + 0.4}]
-    set centre_x [expr {$x + 0.2 + $w / 2.0}]
-    pin $bottom c [expr {$right + 0.38}] [expr {$top_edge - 0.6}]
-    set drop [expr {$top_edge + 1.6}]
-    rect m4 [expr {$centre_x - 0.2}] [expr {$base + 0.2 + $l / 2.0}] [expr {$centre_x + 0.2}] $drop
-    via via3 $centre_x $drop
-    rect m3 [expr {$centre_x - 0.21}] [expr {$drop - 0.3}] [expr {$centre_x + 0.21}] [expr {$drop + 0.3}]
-    pin $top c $centre_x $drop
-    return [list [expr {$w + 1.86}] [expr {$l + 2.4}]]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    lassign [generate sky130_fd_pr__cap_mim_m3_1 [string map {. _} $::top.$name] \
+            [expr {$x + $w / 2.0 + 0.6}] [expr {$::y_mim + $l / 2.0 + 0.6}] [list w $w l $l]] x1 y1 x2 y2
+    set centre_x [expr {($x1 + $x2) / 2.0}]
+    set centre_y [expr {($y1 + $y2) / 2.0}]
+    stub $top m4 $centre_x $centre_y track
+    set bottom_x [expr {$x1 - 0.35}]
+    set bottom_y [expr {$y2 - 0.3}]
+    via via2 $bottom_x $bottom_y
+    rect m3 [expr {$bottom_x - 0.2}] [expr {$bottom_y - 0.3}] [expr {$x1 + 0.1}] $y2
+    stub $bottom m2 $bottom_x $bottom_y track
+    return $x2
 }
 
 # PLACEMENT
-# A DUMMY is a minimum device with every terminal on the row's rail.
-proc parts {name} {
-    global devices split
-    lassign [dict get $devices $name] model nets params
-    if {[string match *cap_mim* $model]} { return 1 }
-    if {[dict exists $split $name]} { return [dict get $split $name] }
-    return [expr {int(ceil([dict get $params w] / 5.0))}]
-}
-
-proc place {lower_rail upper_rail} {
-    global lower upper devices ring_gap pins
-    set pins [dict create]
-    set ::gaps_lower {}
-    set ::gaps_upper {}
-    set placed [dict create]
-    set extents {}
-    set unit 0
-    foreach row {lower upper} rail [list $lower_rail $upper_rail] supply {VSS VDD} {
-        set nfet [expr {$row eq "lower"}]
-        set x 2.0
-        set start $x
-        set extent 0.0
-        set previous ""
-        foreach name [set $row] {
-            incr unit
-            # Between two transistors of a row the channel's metal2 (nfets) and metal4 (pfets) are free: a
-            # shield drops to the rail there, and a quiet net's two tracks meet there.
-            set mim [expr {$name ne "DUMMY" && [string match *cap_mim* [lindex [dict get $devices $name] 0]]}]
-            if {$previous eq "fet" && !$mim} { lappend ::gaps_$row [expr {$x - $ring_gap / 2.0}] }
-            set previous [expr {$mim ? "mim" : "fet"}]
-            if {$name eq "DUMMY"} {
-                set model [expr {$nfet ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
-                set height [fet dummy_$unit $model 0.42 0.15 $x $rail [list $supply $supply $supply]]
-                set x [expr {$x + [ring_width DUMMY] + $ring_gap}]
-                set extent [expr {max($extent, $height)}]
-                continue
+# Both rows of a region start where the wider row of the region before it ended.
+proc place_row {names x nfets} {
+    set right $x
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            set x [expr {$x + $name}]
+        } elseif {[string match ALIGN.* $name]} {
+            set x [expr {max($x, [dict get $::strip0 [string range $name 6 end]])}]
+            continue
+        } elseif {[string match TIE.* $name]} {
+            # A gate tied to a supply reaches it through the supply's own track.
+            set net [string range $name 4 end]
+            if {$nfets} {
+                via via1 $x 0.0
+                stub $net m2 $x 0.0 track
+            } else {
+                stack $x $::vdd_y via1
+                stub $net m4 $x $::vdd_y track
             }
-            lassign [dict get $devices $name] model nets params
-            set w [dict get $params w]
-            set l [dict get $params l]
-            set cell [string map {. _} $name]_$unit
-            dict incr placed $name
-            if {[string match *cap_mim* $model]} {
-                lassign [mim $cell $w $l [expr {$x + 1.0}] $rail $nets] width height
-                set x [expr {$x + 1.0 + $width + 1.5}]
-                set extent [expr {max($extent, $height)}]
-                continue
-            }
-            if {[lindex $nets 3] ne $supply} { error "$name has its body on [lindex $nets 3]" }
-            set height [fet $cell $model [expr {round($w / [parts $name] * 100.0) / 100.0}] $l $x $rail \
-                    [lrange $nets 0 2] [offset $name]]
-            set x [expr {$x + [ring_width $name] + $ring_gap}]
-            set extent [expr {max($extent, $height)}]
+            set right $x
+            set x [expr {$x + ($nfets ? $::column : $::pfet_gap)}]
+        } elseif {[string match DROP.* $name]} {
+            lappend ::drops [list [string range $name 5 end] $x]
+            set right $x
+            set x [expr {$x + $::column}]
+        } elseif {[string match *cap_mim* [lindex [dict get $::devices $name] 0]]} {
+            set right [mim $name [expr {$x - 0.5}]]
+            set x [expr {$right + 1.2}]
+        } else {
+            dict set ::strip0 $name $x
+            set right [fet $name $x]
+            set x [expr {$right + ($nfets ? $::nfet_gap : $::pfet_gap)}]
+            set right [expr {$right + 0.3}]
         }
-        # Rail and its drop to the supply track
-        rect m1 [expr {$start - 1.6}] [expr {$rail - 0.2}] [expr {$x - $ring_gap}] [expr {$rail + 0.2}]
-        pin $supply [expr {$nfet ? "n" : "p"}] [expr {$start - 1.3}] $rail
-        lappend extents $extent
-        dict set ::row_end $row [expr {$x - $ring_gap}]
+        dict set ::placed $name 1
     }
-    foreach name [dict keys $devices] {
-        set count [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
-        if {$count != [parts $name]} { error "$name is placed $count times, not [parts $name]" }
+    return $right
+}
+
+proc height {pfet} {
+    set height 0.42
+    foreach {lower upper} $::regions {
+        foreach name [concat $lower $upper] {
+            if {![dict exists $::devices $name]} continue
+            lassign [dict get $::devices $name] model nets params
+            if {[string match *cap_mim* $model] || [string match *pfet* $model] != $pfet} continue
+            set w [dict get $params w]
+            set height [expr {max($height, double($w) / [fingers $w])}]
+        }
     }
-    return $extents
+    return $height
 }
-
-# CHANNEL
-# The nets that hold a sample or an auto-zeroed gate are quiet nets. Each has two tracks of its own, one
-# at the bottom of the channel for its nfet and MIM pins and one at the top for its pfet pins, each between
-# VSS shield tracks, so that no switching line runs beside it on metal3 and none of its pin lines crosses
-# the channel. One metal4 line between two pfets joins the two tracks. In the first drawing each switching
-# line that crossed a stage input left 0.3 to 0.4 fF on it, and after the stage's release that charge stays.
-# The latch's two nodes are kept apart the same way: they coupled 14 fF in the first drawing, which the
-# rising node drove into the other against the regeneration.
-# Other nets whose spans leave half a micron between them share a track.
-# The nets that sit beside a quiet net in a pfet (the sampler's gate lines beside the plate, each stage's
-# output beside its gate) take the tracks just under the top quiet block, so that they too run beside the
-# quiet net only from the pfet row to the channel's top.
-
-# The two tracks meet at the gap between pfets nearest the middle of the net's pins; both tracks reach it.
-proc split_quiet {} {
-    global pins quiet joints
-    set joints [dict create]
-    foreach net $quiet {
-        set xs [lmap p [dict get $pins $net] {lindex $p 1}]
-        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-        set free [lmap gap $::gaps_upper {expr {$gap in [dict values $joints] ? [continue] : $gap}}]
-        set x [lindex $free 0]
-        foreach gap $free { if {abs($gap - $middle) < abs($x - $middle)} { set x $gap } }
-        dict set joints $net $x
-        set low [list [list j $x 0.0]]
-        set top [list [list j $x 0.0]]
-        foreach p [dict get $pins $net] { lappend [expr {[lindex $p 0] eq "p" ? "top" : "low"}] $p }
-        dict set pins $net $low
-        dict set pins $net/top $top
-    }
-}
-
-proc span {net} {
-    set xs [lmap p [dict get $::pins $net] {lindex $p 1}]
-    set left [tcl::mathfunc::min {*}$xs]
-    set right [tcl::mathfunc::max {*}$xs]
-    set middle [expr {($left + $right) / 2.0}]
-    list [expr {min($left - 0.21, $middle - 0.5)}] [expr {max($right + 0.21, $middle + 0.5)}]
-}
-
-proc plan_tracks {} {
-    global pins quiet high
-    set tracks [dict create]
-    set shields {}
-    set index [quiet_block $quiet 0 tracks shields]
-    set spans {}
-    set top {}
-    dict for {net list} $pins {
-        if {$net in $quiet || [string match */top $net]} continue
-        lappend [expr {$net in $high ? "top" : "spans"}] [concat $net [span $net]]
-    }
-    set ends [lrepeat $index 1e9]
-    share ends $spans tracks 0
-    share ends $top tracks [llength $ends]
-    set count [quiet_block [lmap net $quiet {set net $net/top}] [llength $ends] tracks shields]
-    return [list $count $tracks $shields]
-}
-
-# Quiet tracks alternate with shields from track first; returns the next free track.
-proc quiet_block {nets index tracks_name shields_name} {
-    upvar $tracks_name tracks $shields_name shields
-    if {[llength $nets] == 0} { return $index }
-    set below {}
-    foreach net $nets {
-        set here [span $net]
-        lappend shields [concat $index [shield_span $below $here]]
-        dict set tracks $net [concat [incr index] $here]
-        incr index
-        set below $here
-    }
-    lappend shields [concat $index [shield_span $below {}]]
-    return [incr index]
-}
-
-# Each span takes the lowest track from first that is free along it.
-proc share {ends_name spans tracks_name first} {
-    upvar $ends_name ends $tracks_name tracks
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net left right
-        set index $first
-        while {$index < [llength $ends] && [lindex $ends $index] + 0.5 > $left} { incr index }
-        if {$index == [llength $ends]} { lappend ends $right } else { lset ends $index $right }
-        dict set tracks $net [list $index $left $right]
-    }
-}
-
-# A shield covers the quiet tracks on both sides of it and reaches the rail at the first and last gap
-# between nfets inside its span.
-proc shield_span {a b} {
-    set ends [concat $a $b]
-    set left [tcl::mathfunc::min {*}[lmap {l r} $ends {set l}]]
-    set right [tcl::mathfunc::max {*}[lmap {l r} $ends {set r}]]
-    list $left $right
-}
-
-set drawing 0
-lassign [place 0.0 0.0] lower_extent upper_extent
-split_quiet
-lassign [plan_tracks] track_count tracks shields
-set channel [expr {$lower_extent + 1.5}]
-set upper_rail [expr {$channel + ($track_count - 1) * $pitch + 1.5 + $upper_extent + 0.3}]
 
 load $top
 snap internal
 drc off
-set drawing 1
-set reach(n) $lower_extent
-set reach(p) $upper_extent
-place 0.0 $upper_rail
-split_quiet
+set stubs {}
+set drops {}
+set placed [dict create]
+set strip0 [dict create]
 
-# WIRING
-dict for {net list} $pins {
-    lassign [dict get $tracks $net] index left right
-    set y [expr {$channel + $index * $pitch}]
-    rect m3 $left [expr {$y - 0.17}] $right [expr {$y + 0.17}]
-    foreach p $list {
-        lassign $p kind x pin_y
-        switch $kind {
-            j {}
-            n { via via1 $x $pin_y
-                rect m2 [expr {$x - 0.1}] $pin_y [expr {$x + 0.1}] $y
-                via via2 $x $y }
-            c { via via2 $x $pin_y
-                rect m2 [expr {$x - 0.1}] $pin_y [expr {$x + 0.1}] $y
-                via via2 $x $y }
-            p { via via1 $x $pin_y
-                via via2 $x $pin_y
-                via via3 $x $pin_y
-                rect m3 [expr {$x - 0.21}] [expr {$pin_y - 0.3}] [expr {$x + 0.21}] [expr {$pin_y + 0.3}]
-                rect m4 [expr {$x - 0.15}] $pin_y [expr {$x + 0.15}] $y
-                via via3 $x $y }
+# Rows, from the VSS rail at 0 up
+set band_y {}
+set index 0
+foreach net $band {
+    dict set band_y $net [expr {-1.0 - $index * $pitch}]
+    incr index
+}
+set y_n 1.0
+set y_mim 0.6
+set nfet_top [expr {$y_n + [height 0] + 0.42}]
+set mim_height 0.0
+foreach {lower upper} $regions {
+    foreach name $lower {
+        if {[dict exists $devices $name] && [string match *cap_mim* [lindex [dict get $devices $name] 0]]} {
+            set mim_height [expr {max($mim_height, [dict get [lindex [dict get $devices $name] 2] l] + 1.2)}]
+        }
+    }
+}
+set channel [expr {max($nfet_top + 0.8, $y_mim + $mim_height + 1.4)}]
+set track_count [expr {[lindex $tracks end-1] + 1}]
+set channel_top [expr {$channel + ($track_count - 1) * $pitch}]
+set pfet_height [height 1]
+set y_p [expr {$channel_top + 1.35 + $pfet_height}]
+set vdd_y [expr {$y_p + 1.0}]
+
+set x 2.0
+foreach {lower upper} $regions {
+    # Pfets start after the drops that lead the region, so that no pfet stub comes down beside a drop.
+    set lead 0.0
+    foreach name $lower {
+        if {![string match DROP.* $name]} break
+        set lead [expr {$lead + $column}]
+    }
+    set x [expr {max([place_row $lower $x 1], [place_row $upper [expr {$x + $lead}] 0]) + 1.2}]
+}
+set right [expr {$x - 0.5}]
+foreach name [dict keys $devices] {
+    if {![dict exists $placed $name]} { error "$name is not placed" }
+}
+
+# RAILS AND TAPS
+# A substrate tap runs under the VSS rail and a well tap under the VDD rail, the length of the cell.
+rect m1 0.0 -0.24 $right 0.24
+rect psd 0.2 -0.3 [expr {$right - 0.2}] 0.3
+rect psc 0.4 -0.085 [expr {$right - 0.4}] 0.085
+rect li 0.3 -0.17 [expr {$right - 0.3}] 0.17
+rect mcon 0.4 -0.085 [expr {$right - 0.4}] 0.085
+rect m1 0.0 [expr {$vdd_y - 0.24}] $right [expr {$vdd_y + 0.24}]
+rect nsd 0.2 [expr {$vdd_y - 0.3}] [expr {$right - 0.2}] [expr {$vdd_y + 0.3}]
+rect nsc 0.4 [expr {$vdd_y - 0.085}] [expr {$right - 0.4}] [expr {$vdd_y + 0.085}]
+rect li 0.3 [expr {$vdd_y - 0.17}] [expr {$right - 0.3}] [expr {$vdd_y + 0.17}]
+rect mcon 0.4 [expr {$vdd_y - 0.085}] [expr {$right - 0.4}] [expr {$vdd_y + 0.085}]
+rect nwell 0.0 [expr {$y_p - $pfet_height - 0.8}] $right [expr {$vdd_y + 0.6}]
+
+# CHANNEL
+set track_of [dict create]
+foreach {index nets} $tracks {
+    foreach net $nets {
+        if {[dict exists $track_of $net]} { error "$net has two tracks" }
+        dict set track_of $net $index
+    }
+}
+proc track_y {net} { expr {$::channel + [dict get $::track_of $net] * $::pitch} }
+
+# A net's track runs from its first stub to its last, or, where the net has several drops, one piece
+# of track for each drop and the stubs nearest to it.
+set pieces [dict create]
+foreach item $stubs {
+    lassign $item net layer x y target
+    if {$target ne "track"} continue
+    if {![dict exists $track_of $net]} { error "$net has no track" }
+    set piece 0
+    set nearest 1e9
+    set count 0
+    foreach drop $drops {
+        lassign $drop name drop_x
+        if {$name ne $net} continue
+        if {abs($drop_x - $x) < $nearest} { set nearest [expr {abs($drop_x - $x)}]; set piece $count }
+        incr count
+    }
+    dict lappend pieces "$net $piece" $x
+}
+set count_of [dict create]
+foreach drop $drops {
+    lassign $drop net x
+    if {![dict exists $track_of $net]} { error "the drop of $net has no track" }
+    dict incr count_of $net
+    dict lappend pieces "$net [expr {[dict get $count_of $net] - 1}]" $x
+}
+
+set segments {}
+set spans [dict create]
+dict for {key xs} $pieces {
+    set net [lindex $key 0]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set right_end [expr {max([tcl::mathfunc::max {*}$xs] + 0.3, $left + 0.8)}]
+    lappend segments [list [dict get $track_of $net] $left $right_end $net]
+    if {![dict exists $spans $net] || $left < [dict get $spans $net]} { dict set spans $net $left }
+    set y [track_y $net]
+    rect m3 $left [expr {$y - 0.17}] $right_end [expr {$y + 0.17}]
+}
+
+# Nets on one index must leave 0.5 um between them.
+foreach a $segments {
+    foreach b $segments {
+        lassign $a ia la ra na
+        lassign $b ib lb rb nb
+        if {$na ne $nb && $ia == $ib && $la < $rb + 0.5 && $lb < $ra + 0.5} {
+            error "$na and $nb overlap on track $ia"
         }
     }
 }
 
-foreach shield $shields {
-    lassign $shield index left right
-    set y [expr {$channel + $index * $pitch}]
-    set ties [lmap gap $::gaps_lower {expr {$gap > $left + 0.3 && $gap < $right - 0.3 ? $gap : [continue]}}]
-    if {[llength $ties] == 0} {
-        # A short shield reaches to the nearest gap between nfets.
-        set middle [expr {($left + $right) / 2.0}]
-        set gap [lindex $::gaps_lower 0]
-        foreach x $::gaps_lower { if {abs($x - $middle) < abs($gap - $middle)} { set gap $x } }
-        set left [expr {min($left, $gap - 0.5)}]
-        set right [expr {max($right, $gap + 0.5)}]
-        set ties [list $gap]
+# STUBS
+set verticals {}
+foreach item $stubs {
+    lassign $item net layer x y target
+    switch $target {
+        track {
+            set end [track_y $net]
+            via [expr {$layer eq "m2" ? "via2" : "via3"}] $x $end
+        }
+        band {
+            if {![dict exists $band_y $net]} { error "$net has no band track" }
+            set end [dict get $band_y $net]
+            via via2 $x $end
+        }
+        rail {
+            set end [expr {$net eq "VSS" ? 0.0 : $vdd_y}]
+            via via1 $x $end
+        }
     }
-    rect m3 $left [expr {$y - 0.17}] $right [expr {$y + 0.17}]
-    foreach x [list [lindex $ties 0] [lindex $ties end]] {
-        via via1 $x 0.0
-        rect m2 [expr {$x - 0.1}] 0.0 [expr {$x + 0.1}] $y
-        via via2 $x $y
-    }
+    set half [expr {$layer eq "m4" ? 0.15 : 0.1}]
+    rect $layer [expr {$x - $half}] $y [expr {$x + $half}] $end
+    lappend verticals [list $net $layer $x $y $end]
 }
 
-# Each quiet net's two tracks meet on metal4 at its joint.
-foreach net $quiet {
-    lassign [dict get $tracks $net] low_index
-    lassign [dict get $tracks $net/top] top_index
-    set x [dict get $joints $net]
-    set low_y [expr {$channel + $low_index * $pitch}]
-    set top_y [expr {$channel + $top_index * $pitch}]
-    via via3 $x $low_y
-    rect m4 [expr {$x - 0.15}] $low_y [expr {$x + 0.15}] $top_y
+foreach item $drops {
+    lassign $item net x
+    if {![dict exists $band_y $net]} { error "the drop of $net has no band track" }
+    set top_y [track_y $net]
+    set bottom_y [dict get $band_y $net]
     via via3 $x $top_y
+    via via3 $x $bottom_y
+    rect m4 [expr {$x - 0.15}] $bottom_y [expr {$x + 0.15}] $top_y
+    lappend verticals [list $net m4 $x $top_y $bottom_y]
 }
 
-# The pfet wells are merged into one.
-set well_bottom [expr {$upper_rail - $upper_extent - 0.3}]
-rect nwell 0.0 $well_bottom [expr {[dict get $row_end upper] + 0.3}] [expr {$upper_rail + 0.3}]
+# Stubs of different nets on one layer must not meet.
+foreach a $verticals {
+    foreach b $verticals {
+        lassign $a na la xa ya1 ya2
+        lassign $b nb lb xb yb1 yb2
+        if {$na eq $nb || $la ne $lb} continue
+        set space [expr {$la eq "m4" ? 0.64 : 0.44}]
+        if {abs($xa - $xb) < $space && min($ya1, $ya2) < max($yb1, $yb2) + 0.4 && min($yb1, $yb2) < max($ya1, $ya2) + 0.4} {
+            error "stubs of $na and $nb meet on $la at x $xa and $xb"
+        }
+    }
+}
+
+# BAND
+# Each band track runs from its first stub to its last.
+set band_spans [dict create]
+foreach item $verticals {
+    lassign $item net layer x y1 y2
+    if {[dict exists $band_y $net] && abs(min($y1, $y2) - [dict get $band_y $net]) < 0.01} {
+        dict lappend band_spans $net $x
+    }
+}
+dict for {net y} $band_y {
+    if {![dict exists $band_spans $net]} { error "band track $net reaches nothing" }
+    set xs [dict get $band_spans $net]
+    set left [expr {$net in $ports ? 0.5 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+    rect m3 $left [expr {$y - 0.17}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.17}]
+    dict set band_spans $net $left
+}
 
 # PORTS
 # Supplies are labelled on their rails, every other port on its track.
+proc label_at {net x y} {
+    box values [um $x] [um [expr {$y - 0.15}]] [um [expr {$x + 0.3}]] [um [expr {$y + 0.15}]]
+    label $net c m3
+}
 set index 0
 foreach port $ports {
     incr index
     if {$port eq "VSS" || $port eq "VDD"} {
-        set y [expr {$port eq "VSS" ? 0.0 : $upper_rail}]
+        set y [expr {$port eq "VSS" ? 0.0 : $vdd_y}]
         box values [um 0.5] [um [expr {$y - 0.2}]] [um 1.0] [um [expr {$y + 0.2}]]
         label $port c m1
-    } elseif {![dict exists $tracks $port]} {
-        # A port that the cell leaves unconnected is labelled on a metal3 pad of its own under the channel.
-        set y [expr {$channel - 0.75}]
-        rect m3 0.5 [expr {$y - 0.17}] 1.3 [expr {$y + 0.17}]
-        box values [um 0.5] [um [expr {$y - 0.15}]] [um 0.9] [um [expr {$y + 0.15}]]
-        label $port c m3
+    } elseif {[dict exists $band_spans $port]} {
+        label_at $port [dict get $band_spans $port] [dict get $band_y $port]
+    } elseif {[dict exists $spans $port]} {
+        label_at $port [dict get $spans $port] [track_y $port]
     } else {
-        lassign [dict get $tracks $port] track left right
-        set y [expr {$channel + $track * $pitch}]
-        box values [um $left] [um [expr {$y - 0.15}]] [um [expr {$left + 0.4}]] [um [expr {$y + 0.15}]]
-        label $port c m3
+        # A port that the cell leaves unconnected gets a metal3 pad of its own on its track.
+        set y [track_y $port]
+        rect m3 0.5 [expr {$y - 0.17}] 1.3 [expr {$y + 0.17}]
+        label_at $port 0.5 $y
     }
     port make $index
 }
 
 # Every other net is named on its track, so that the extracted netlist reads like the schematic.
-dict for {net list} $pins {
-    if {$net in $ports || [string match */top $net]} continue
-    lassign [dict get $tracks $net] track left right
-    set y [expr {$channel + $track * $pitch}]
-    box values [um $left] [um [expr {$y - 0.15}]] [um [expr {$left + 0.4}]] [um [expr {$y + 0.15}]]
-    label $net c m3
+dict for {net left} $spans {
+    if {$net in $ports} continue
+    label_at $net $left [track_y $net]
 }
 
 select top cell
 puts "$top: [format %.2f [expr {[magic::i2u [box width]]}]] x [format %.2f [expr {[magic::i2u [box height]]}]] um"
-
