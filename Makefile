@@ -6,7 +6,7 @@ MODE    ?= fast
 CORNERS := tt ss_cold ff_hot
 BUILD   := build
 
-.PHONY: all rtl typ corners kickback mc sweep draw layout test test-scripts test-rtl signoff clean
+.PHONY: all rtl typ corners kickback mc sweep draw layout layout-check test test-scripts test-rtl signoff clean
 
 all: rtl
 
@@ -42,6 +42,10 @@ kickback:
 	    $(SIGNOFF) sim $(LONG) kickback_$$mode --corner $$corner || exit 1; \
 	  done; \
 	done
+	$(MAKE) layout-check
+	for mode in fast slow; do \
+	  $(SIGNOFF) sim benches/drawn.toml kickback_$$mode --corner ss_cold --out $(BUILD)/drawn_kickback_$$mode || exit 1; \
+	done
 
 mc:
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30
@@ -65,12 +69,16 @@ draw:
 	    $(CURDIR)/layout/slice.tcl < /dev/null > draw.log 2>&1
 	grep -E "^(slice|sampler|trk_driver):" $(BUILD)/layout/draw.log
 
-# The quiet nets' capacitance is printed beside the targets of the redraw, which the present
-# drawing misses, so a miss does not fail the target.
-layout: draw
+# The quiet nets' capacitance is printed beside the plan's targets; a miss is reported, not failed.
+# make layout ends with the fast ramp at tt on fifteen extracted slices, about an hour of CPU time,
+# so sign-off and CI take layout-check alone.
+layout-check: draw
 	cd $(BUILD)/layout && sh $(CURDIR)/layout/check.sh
 	$(SIGNOFF) extract signoff/slice.toml slice
 	tclsh scripts/netcap.tcl $(BUILD)/extracted/slice.spice
+
+layout: layout-check
+	$(SIGNOFF) sim benches/drawn.toml ramp_fast --corner tt --out $(BUILD)/drawn
 
 # TESTS
 test-scripts:
@@ -79,7 +87,7 @@ test-scripts:
 test-rtl:
 	sh tests/rtl/run.sh
 
-signoff: rtl layout
+signoff: rtl layout-check
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	status=0; \

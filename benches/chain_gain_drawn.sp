@@ -1,4 +1,5 @@
 chain_gain: stage 3's output move at LAT per volt of input about VREF = 0.9 V, fast mode, drawn slice
+.param slot=2.5n fast=1
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/slice.spice
 .include benches/chain_gain.spice

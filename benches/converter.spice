@@ -6,8 +6,6 @@
 * 4 moved transition 4 by 0.5 mV and 7 by 0.9 to 1.3 mV (0.5 mV steps, tt).
 .options xtrtol=2
 
-.include cells/slice.spice
-.include cells/slice_loaded.spice
 .include cells/adc_core.spice
 .include benches/controller.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

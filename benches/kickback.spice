@@ -1,8 +1,6 @@
 * KICKBACK
 * Transitions 4 and 12 with the other CMP gates closing or held open
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include cells/slice.spice
-.include cells/slice_loaded.spice
 .param vc=0.7 others=1
 .param step=0.5m nconv=54 window=16m
 .param lo={vc - window}

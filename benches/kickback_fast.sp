@@ -1,4 +1,6 @@
 citrine-flash kickback at transitions 4 and 12, fast mode (100 MS/s)
+.include cells/slice.spice
+.include cells/slice_loaded.spice
 .param slot=2.5n fast=1
 .control
 set tslot = 2.5e-9

@@ -1,4 +1,6 @@
 citrine-flash kickback at transitions 4 and 12, slow mode (25 MS/s)
+.include cells/slice.spice
+.include cells/slice_loaded.spice
 .param slot=10n fast=0
 .control
 set tslot = 10e-9

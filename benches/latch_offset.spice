@@ -15,8 +15,8 @@ save v(d) v(xdut.xlat.ref)
 * HELD PHASES
 * P1, P2 and P3 stay high, so stage 3 is auto-zeroed and cannot amplify. TRK stays high and CMP low,
 * so the sampler tracks VIN and no gate edge reaches the slice. LAT rises at 1 ns from the operating
-* point. D is read 8 ns after LAT, not 2 ns as in a conversion, because the extracted slice at ss_cold
-* takes about 4 ns to move D even with X3 100 mV above REF.
+* point. D is read 8 ns after LAT, not 2 ns as in a conversion, so that the figure is the latch's
+* offset and not its speed near the flip.
 alter @vtrk[pulse] = [ $&vdd_level $&vdd_level 20n 50p 50p 10n 20n ]
 alter @vp1[pulse] = [ $&vdd_level $&vdd_level 20n 50p 50p 10n 20n ]
 alter @vp2[pulse] = [ $&vdd_level $&vdd_level 20n 50p 50p 10n 20n ]
@@ -37,8 +37,8 @@ set ref = "$&ref_settled"
 
 * BRACKET
 * Both ends must decide as expected, or the flip lies outside the window and the run fails.
-set lo = -0.1
-set hi = 0.1
+set lo = -0.3
+set hi = 0.3
 let x3 = $ref + $lo
 alter vx3 dc = $&x3
 tran 10p 9n
@@ -49,12 +49,12 @@ alter vx3 dc = $&x3
 tran 10p 9n
 meas tran dhi find v(d) at=9n
 if ($dlo > $&vdd_level/2) or (dhi < $&vdd_level/2)
-  echo decision outside +/-100 mV of REF
+  echo decision outside +/-300 mV of REF
   quit 1
 end
 
 * BISECTION
-repeat 11
+repeat 12
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   let x3 = $ref + $mid

@@ -1,4 +1,5 @@
 .include benches/slice_bench.spice
+.csparam tread={start+2*slot+2n}
 
 .control
 set num_threads=1
@@ -11,12 +12,12 @@ set hi = 0.92
 * BRACKET
 * Both ends must decide as expected, or the trip point lies outside the window and the run fails.
 alter vvin dc = $lo
-tran 10p 7.5n
-meas tran dlo find v(d) at=7.5n
+tran 10p $&tread
+meas tran dlo find v(d) at=$&tread
 set dlo = "$&dlo"
 alter vvin dc = $hi
-tran 10p 7.5n
-meas tran dhi find v(d) at=7.5n
+tran 10p $&tread
+meas tran dhi find v(d) at=$&tread
 if ($dlo > 0.9) or (dhi < 0.9)
   echo trip point outside +/-20 mV
   quit 1
@@ -27,8 +28,8 @@ repeat 10
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alter vvin dc = $mid
-  tran 10p 7.5n
-  meas tran dmid find v(d) at=7.5n
+  tran 10p $&tread
+  meas tran dmid find v(d) at=$&tread
   if dmid > 0.9
     set hi = $mid
   else

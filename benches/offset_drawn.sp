@@ -1,4 +1,5 @@
 offset: trip point of one slice by bisection, fast mode, VREF = 0.9 V, drawn slice
+.param slot=2.5n fast=1
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/slice.spice
 .include benches/offset.spice

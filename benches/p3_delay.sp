@@ -1,4 +1,5 @@
 p3_delay: P3L's fall after P2's and its rise after P2's, fast mode, VIN 50 mV above VREF
+.param slot=2.5n fast=1
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/slice.spice
 .include benches/p3_delay.spice

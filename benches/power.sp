@@ -1,4 +1,6 @@
 citrine-flash power in fast mode, slow mode and power-down
+.include cells/slice.spice
+.include cells/slice_loaded.spice
 .param tclk=2.5n fast=1
 
 * SEQUENCE

@@ -1,4 +1,6 @@
 citrine-flash ramp, slow mode (25 MS/s), 0.05 LSB a conversion
+.include cells/slice.spice
+.include cells/slice_loaded.spice
 .param tclk=10n fast=0 step=2.5m
 .include benches/ramp.spice
 .end

@@ -1,8 +1,6 @@
-.param slot=2.5n
-
 * SUPPLIES
 VDD vdd 0 {vdd}
-VLEGB legb_src 0 {vdd}
+VLEGB legb_src 0 {fast*vdd}
 VPDN pdn_src 0 {vdd}
 
 * INPUT AND REFERENCE

@@ -1,4 +1,6 @@
 citrine-flash wake from power-down, fast mode, three DC inputs
+.include cells/slice.spice
+.include cells/slice_loaded.spice
 .param tclk=2.5n fast=1
 .param tconv={4*tclk}
 .param twin={25*tconv}

@@ -50,16 +50,15 @@ XD3 G3 P3_N G3 VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.9
 XK3 OUT PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, holds the output low in power-down
 
 * DUMMY TRIM
-* The dummies XD1 to XD3 are sized on the drawn slice, extracted with the drawn sampler and gate driver
-* (offset bench, no mismatch). There each stage input also takes charge from its stage output (4.7 to 6.3 fF
-* drawn) and from the switch lines of the other stages where they cross it (0.05 to 0.1 fF each), which
-* the schematic does not hold, and the chain settles more slowly. At XD1 2.8, XD2 0.8 and XD3 1.2 um the
-* drawn slice tripped 12.8 mV high at tt and 0.5 mV high at ff_hot; at XD1 1.6 and XD3 0.7 um it tripped
-* 0.9 mV high at tt and 3.2 mV low at ff_hot (copies of the bench's run deck), and with the gate driver
-* since widened it trips 0.1 and 3.8 mV low (signoff sim signoff/slice.toml offset). The trim's effect is
-* not linear: 1 um less on XD1 alone moved tt by 8 mV at these sizes. In the schematic alone the dummies
-* barely matter, because each stage's release residue is auto-zeroed by the next stage.
-* These widths were found with the earlier stage sizes. Repeat the trim on the slice drawn with the present ones.
+* The dummies are sized on the drawn slice, extracted with the drawn sampler and gate driver (offset
+* bench, no mismatch). Stage 2's release residue is taken up by stage 3, which opens later, and stage 1's
+* by stage 2, except at ss_cold, where stage 1 still settles when stage 2 opens: 0.1 um on XD1 moves
+* the trip point by 1 to 1.1 mV there and by 0.2 mV or less at tt and ff_hot. XD3 moves it by 0.3 to
+* 0.5 mV a um. The common part of the trip point came from the sampler's dummies (cells/sampler.spice).
+* With XD1 1.7, XD2 0.8, XD3 0.7 um and XNDUM 2.05 um the drawn slice trips -0.72, -0.29 and -0.06 mV
+* from VREF at tt, ss_cold and ff_hot in fast mode and -0.80, -1.31 and +0.45 mV in slow mode
+* (signoff sim signoff/slice.toml offset --samples 0, and offset_slow). At XD1 1.8 um slow mode at
+* ss_cold moved only to -1.23 mV, while fast mode there went to +0.68 mV.
 
 * LOCAL CONTROL
 XNPDI PDN_N PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives six headers and three clamps

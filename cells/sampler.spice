@@ -6,7 +6,7 @@ XPIN VIN TRKP OUT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=
 
 * DUMMY GATE
 * The dummies are a little over half size because more than half of the channel charge leaves toward the plate.
-XNDUM OUT TRKP OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38 $ over half of XNIN, set by sampler_step
+XNDUM OUT TRKP OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2.05 l=0.15 ad=0.595 as=0.595 pd=4.68 ps=4.68 $ half of XNIN, trimmed on the drawn slice
 XPDUM OUT TRKN OUT VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ over half of XPIN, set by sampler_step
 
 * REFERENCE GATE

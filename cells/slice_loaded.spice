@@ -30,6 +30,6 @@ CSA XS.XLAT.SA VSS 9.8f
 CSB XS.XLAT.SB VSS 9.3f
 CQA XS.XLAT.QA VSS 15.1f
 CQB XS.XLAT.QB VSS 15.7f
-CWD XS.D VSS 5.5f
+CWD D VSS 5.5f
 
 .ends slice_loaded

@@ -327,8 +327,8 @@ Review of the drawn slice and the CI plan
 -----------------------------------------
 
 Findings of "Design review of the architecture", section "Review of the drawn slice and the CI
-plan". H1 and H4 to H6 wait for the slice's redraw; H2 and H3 have their measurements, which the
-present drawing misses.
+plan". The slice is drawn a third time for H1 to H6. Unless stated, figures are from the
+extracted slice (capacitance only) with the drawn sampler and gate driver, in fast mode.
 
 .. list-table::
    :header-rows: 1
@@ -339,23 +339,71 @@ present drawing misses.
      - severity
      - fix
      - run and result
-   * - H2
-     - Junctions and Miller couplings count as much as the wire.
+   * - H1
+     - The quiet nets carried the channel's whole length, and the layout script routed every net
+       by a general rule.
      - high
-     - ``scripts/netcap.tcl``, run by ``make layout``, prints each quiet net's total (wire plus
-       the junctions of the extracted ad, as, pd and ps, with the kit's tt zero-bias area and
-       sidewall figures) and the named couplings beside their targets. Open until the redraw.
-     - On the present drawing (``make layout``): O1 185 fF against 90, O2 134 against 75, X3 122
-       against 40, PLATE 140 against 50; G1-O1 6.3 fF, G2-O2 5.2, G3-X3 4.7, O1-O2 6.9 and O2-X3
-       2.3 against 0.5; LAT to REF and SA 4.4 fF against 0.2; 20 of 21 targets missed.
+     - ``layout/slice.tcl`` places the slice in signal-flow order (local gates, sampler, C1,
+       stage 1, C2, stage 2, C3, stage 3, latch and its buffer), each stage's pfets over its
+       nfets, and puts every net on the channel track whose index is written for it. Control
+       lines that reach several blocks run in a band under the VSS rail; the switches, dummies,
+       footers and sampler gates take their gates from it on a stub from below. The script
+       stops on two nets that share a track or two stubs that meet. The sampler and the gate
+       driver alone follow the same rules. The planted fault is now an open via at each drop to
+       the band (``tests/faults/layout_drop_open.patch``).
+     - ``make layout``: slice 268.9 by 30.0 um, sampler 19.5 by 17.0 um, driver 54.0 by 16.6 um;
+       0 errors in Magic's full DRC and in the kit's KLayout deck, LVS matches for all three.
+       The planted fault leaves DRC clean and fails LVS (``signoff run signoff/slice.toml``).
+   * - H2
+     - Junctions and Miller couplings counted as much as the wire.
+     - high
+     - Multi-finger devices with shared drains at the kit's minimum contact distance, contacts
+       on wide fingers only over their middle 1.2 um, a VSS track between each stage's input
+       and output tracks. ``scripts/netcap.tcl`` prints the report in ``make layout``.
+     - O1 44.9 fF in all against 90, O2 35.9 against 75, X3 30.3 against 40, PLATE 48.0
+       against 50; stage inputs 7.6 to 9.2 fF of wire to ground against 15; P1L 19.5 fF against
+       30; O1-O2 and O2-X3 0.001 fF. Missed: each stage input to its own output 3.8 to 4.9 fF
+       against 0.5 (0.8 fF of it inside the devices), X3 22.3 fF of wire against 3, P3L 53.8
+       fF against 30, LAT to REF 0.23 fF and LATB to REF, SA and SB 0.48 to 0.90 fF against
+       0.2. The chain gain below is met with these.
    * - H3
      - No figure said whether the chain has gain.
      - high
-     - The chain gain bench reads stage 3's output where LAT rises, for inputs 1 mV either side
-       of VREF, on the extracted slice; own row ``chain_gain`` in ``signoff/slice.toml``, at least
-       100 at every corner. Open until the redraw.
-     - ``signoff sim signoff/slice.toml chain_gain --corner C``: 19.4, 1.94 and 21.9 V/V at tt,
-       ss_cold and ff_hot. The bare schematic slice (``--schematic``) gives 213, 169 and 99 V/V.
+     - Chain gain bench on the extracted slice, own row ``chain_gain`` in ``signoff/slice.toml``.
+       The schematic with the plan's targets as fixed loads gave only 129, 44.5 and 75 V/V, so
+       the amplifier was sized again for its drawn loads (C2 and C3 150 fF, narrower inverters,
+       0.18 um pfets, leg B three times leg A; design failures).
+     - ``signoff sim signoff/slice.toml chain_gain --corner C``: 312, 136 and 205 V/V at tt,
+       ss_cold and ff_hot, against 19.4, 1.94 and 21.9 on the second drawing.
+   * - H4
+     - The plate's load broke the kickback budget at ss_cold.
+     - high
+     - Minimum shared diffusion on the sampler's gates and dummies; the tap decoupling stays
+       at 4.4 pF.
+     - PLATE 48.0 fF in all against 50 (``make layout``). KICKBACK_PLACEHOLDER
+   * - H5
+     - The dummy trim was void after the redraw, and P3L followed P2 too closely.
+     - high
+     - P3L = P3 OR P2D, with P2's fall delayed by a weak pfet (``cells/slice.spice``). A larger
+       delay cost a fifth of the chain gain at ss_cold, because CMPL closes the reference gate
+       only after P3L. The dummies and the sampler's nfet dummy are trimmed on the drawing.
+     - ``signoff sim signoff/slice.toml p3_delay --corner C``: P3L falls 0.39, 0.53 and 0.31 ns
+       after P2 at tt, ss_cold and ff_hot; stage 3's loop crosses at 1.40, 0.67 and 1.79 GHz
+       (``sim az_loop C``, schematic with the drawn loads), so the delay is 3.4, 2.2 and 3.5
+       closed-loop constants: short of three at ss_cold. Trip point with no mismatch: -0.72,
+       -0.29 and -0.06 mV in fast mode and -0.80, -1.31 and +0.45 mV in slow mode (``offset
+       --samples 0`` and ``offset_slow``): slow mode at ss_cold misses 1 mV by 0.31 mV (open).
+   * - H6
+     - LAT was drawn onto the latch's REF and SA.
+     - medium
+     - LAT and LATB run at least a track from REF, SA and SB; the latch's input pair, tail and
+       cross-coupled pair are three times as wide (12, 24 and 12 um), because the drawn latch was too
+       slow at ss_cold for the controller's capture (design failures).
+       REF is not decoupled further.
+     - ``signoff sim signoff/slice.toml latch_offset --corner C`` (stage 3's output forced, D
+       read 8 ns after LAT): 37.3 mV at ss_cold and 114.6 mV at ff_hot, 0.27 and 0.56 mV at the
+       input through the chain gain above. The bench leaves out the kick on stage 3's own
+       output, so it reads high. Couplings in H2.
    * - H7
      - The slow rows were never measured in CI, and the CI budget was set too tight.
      - high

@@ -113,25 +113,75 @@ Extracted slice decided late and 44 mV off
    and its 30 samples give 0.81 mV sigma, mean -0.13 mV (``signoff run signoff/slice.toml`` in
    the clean-clone CI of the commit that made these changes).
 
-Drawn slice too slow at ss_cold (open)
-   At ss_cold the drawn slice does not decide in time: with the input 50 mV above VREF, the
-   reference gate closes 0.9 ns after CMP, the plate settles with a time constant of about
-   0.4 ns, and stage 3's output crosses REF about 0.9 ns after LAT, so the offset bench finds D
-   low at both ends of its bracket (``signoff sim signoff/slice.toml offset --corner ss_cold
-   --samples 0``, and a copy of its deck that prints the nodes). The drawn nodes carry 55 to
-   80 fF against the 2 fF that the schematic converter's wrapper estimates; the shields that
-   took the coupling turned much of it into load. The amplifier's currents are set by the
-   power budget, so the next step is a layout that puts each stage's nfets and pfets face to
-   face across a short channel. Until then the converter runs on the schematic slice with its
-   estimated loads.
+Drawn slice too slow at ss_cold
+   At ss_cold the second drawing did not decide in time: stage 3's output moved 19.4, 1.94 and
+   21.9 mV per mV of input where LAT rises at tt, ss_cold and ff_hot (``signoff sim
+   signoff/slice.toml chain_gain --corner C``), against 213, 169 and 99 on the bare schematic.
+   Its quiet nets carried the channel's whole length (O1 185 fF in all, X3 122 fF, PLATE 140 fF),
+   its contacts stood 1.5 um from the gate, so the junctions weighed as much as the wire, and the
+   bare schematic had no gain to spare at ff_hot. This was the second attempt at the drawn
+   slice; the third, below, meets the chain gain row.
 
-   The chain gain bench puts numbers on it: stage 3's output moves 19.4, 1.94 and 21.9 mV per mV
-   of input where LAT rises at tt, ss_cold and ff_hot on the drawn slice, against 213, 169 and
-   99 on the bare schematic (``signoff sim signoff/slice.toml chain_gain --corner C``, with and
-   without ``--schematic``). The capacitance report in ``make layout`` gives O1 185 fF, O2
-   134 fF, X3 122 fF and PLATE 140 fF in all, and 4.7 to 6.9 fF from each stage's input to its
-   own output. The bare schematic's 99 at ff_hot shows that the redraw alone will not reach 100
-   there: the stage gain at ff_hot (A1 of 40 in the sweep) leaves no margin.
+   The schematic alone, loaded with the plan's capacitance targets as fixed capacitors, gave only
+   129, 44.5 and 75 V/V, so the targets were not enough for the circuit as sized. Each stage
+   works as a capacitive amplifier whose gain at LAT is set by its coupling capacitor against
+   the next stage's gate and Miller capacitance (Fotouhi, eqs. 17 and 18), not by the inverter's
+   own gain, and each stage reached only 4 to 6 V/V. C2 and C3 went from 50 to 150 fF, the
+   inverters became narrower, the pfets 0.18 um long (the largest gain at ss_cold, where the pfet
+   limits the current), leg B three times leg A and the footers half the nfet width. With the
+   target loads the schematic then gave 459, 202 and 336 V/V, with 80 degrees or more of
+   auto-zero margin and 13.2 mW analog in fast mode.
+
+   The slice is now drawn in signal-flow order, with every net on a track whose index is written
+   for it, multi-finger devices with shared drains at the kit's minimum contact distance, a
+   control band under the VSS rail, each stage's pfets over its nfets and a VSS track between
+   each stage's input and output tracks. Its quiet nets carry O1 44.9 fF, O2 35.9, X3 30.3 and
+   PLATE 48.5 fF in all (``make layout``), and the extracted chain gain is 145, 134 and 134 V/V
+   at tt, ss_cold and ff_hot.
+
+Drawn latch too slow at ss_cold
+   On the third drawing the offset bench at ss_cold still found D low at both ends of its
+   bracket. A copy of its deck that prints the latch's nodes showed QA rising about 1 V/ns and D
+   crossing mid-rail 2.0 ns after LAT even with stage 3's output 1 V above REF, while the bare
+   schematic decided in time. With the input pair, tail and cross-coupled pfets doubled (8, 8 and
+   16 um) D crossed 1.58 ns after LAT there, and the offset bench passed, but the wake bench at
+   ss_cold on the schematic with the drawn loads then read code 0 in place of 15 for whole
+   conversions: the controller takes D at the CLK rise that comes 1.86 to 1.90 ns after LAT
+   crosses mid-rail at the slice, and every D crossed at 1.8 to 2.0 ns (``sim wake ss_cold`` and
+   a copy of its deck that saves D and LAT). The pair and tail are now 12 and 24 um, the latch
+   output's first inverter has an nfet as wide as its pfet, so it switches while QA is still
+   low, and the second drives D at twice the width: D crosses 1.32 ns after LAT at ss_cold on the
+   drawn slice.
+
+Stage inputs coupled to their outputs through parallel tracks
+   On the first version of the third drawing each stage's input and output coupled 5.2 to 6.4 fF,
+   with their tracks 1.4 um apart and nothing between them. Magic's extraction gives two metal3
+   lines 1.06 um apart 0.05 fF per um of run, as much as each line has to the substrate; erasing
+   the stage's metal3 left 0.8 fF, all inside the devices. The pfets now stand over the nfets, so
+   the two tracks run side by side only over the inverter, and a VSS track lies between them:
+   3.8 to 4.9 fF remain, against the plan's 0.5 fF.
+
+Local delay for stage 3 cost a fifth of the chain gain
+   The first delay for P3L (P2 through two inverters with about 40 fF of gate load between them)
+   held stage 3 closed 0.83 ns after P2 at ss_cold on the drawn slice and took the chain gain
+   there from 172 to 93 V/V, because CMPL closes the reference gate only after P3L. Without the
+   gate load the weak pfet alone gives 0.53 ns at ss_cold and 0.31 ns at ff_hot, and the chain
+   gain is 134 V/V at ss_cold (``signoff sim signoff/slice.toml p3_delay`` and ``chain_gain``).
+
+Finger widths cut by integer division
+   Two pfets of 5 and 16 um came out of the drawing at 4 and 12 um, and LVS reported property
+   errors: the layout script divided the netlist's integer widths by the finger count in
+   integers. The division is now in floating point.
+
+Trip point 3.4 mV low on the third drawing
+   With the dummies as trimmed for the second drawing, the third tripped 3.4 mV low at tt and
+   3.5 to 3.7 mV low at ff_hot. XD1 and XD3 moved it by 0.2 mV or less there; the sampler's nfet
+   dummy did, by about 8 mV a um at tt. With XNDUM at 2.05 um in place of 2.4 um and, after the
+   latch was widened, XD1 at 1.7 um the slice trips -0.72, -0.29 and -0.06 mV from VREF at tt,
+   ss_cold and ff_hot in fast mode and -0.80, -1.31 and +0.45 mV in slow mode (``signoff sim
+   signoff/slice.toml offset --corner C --samples 0`` and ``offset_slow``). Slow mode at ss_cold
+   misses the plan's 1 mV by 0.31 mV and is open: XD1 at 1.8 um moved it only to -1.23 mV and
+   took fast mode at ss_cold to +0.68 mV.
 
 Simulation
 ----------

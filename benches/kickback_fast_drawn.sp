@@ -1,0 +1,13 @@
+citrine-flash kickback at transitions 4 and 12, fast mode (100 MS/s), fifteen extracted slices
+.include cells/slice.spice
+.include cells/slice_drawn.spice
+.param slot=2.5n fast=1
+.control
+set tslot = 2.5e-9
+* window from 16 mV below the tap, 0.5 mV a conversion
+set window = 16e-3
+set step = 0.5e-3
+set nconv = 54
+.endc
+.include benches/kickback.spice
+.end

@@ -73,9 +73,9 @@ The kickback runs were made before the ladder's power-down switch was widened fr
 
 ### Drawn slice
 
-`make layout` draws the comparator slice in Magic from the kit's device generators (`layout/slice.tcl`), and in the same session the sampler and the gate driver alone, which the offset bench also instantiates (fourteen more samplers, one driver). The slice is 356.9 by 53.2 um (18959 um2), the sampler 690 um2 and the driver 1649 um2. Nfets and MIMs sit in the lower row and pfets in the upper row, each abutting a metal3 channel between them. The plate, the three stage inputs and the latch nodes are quiet nets: each has one track at the bottom of the channel for its nfet and MIM pins and one at the top for its pfet pins, each between VSS shields, joined once on metal4, so that no switching line runs beside them and none of their pin lines crosses the channel. The amplifier's inverters, its switches and dummies, the sampler's gates and the latch's core stand their contacts 1.5 um from the gate. All three cells have 0 errors in Magic's full DRC and in the kit's KLayout deck, and netgen LVS matches each schematic (`make layout`).
+`make layout` draws the comparator slice in Magic from the kit's device generators (`layout/slice.tcl`), and in the same session the sampler and the gate driver alone, which the offset bench also instantiates (fourteen more samplers, one driver). The slice is drawn in signal-flow order: the local gates, the sampler, C1, stage 1, C2, stage 2, C3, stage 3, the latch and its buffer. Nfets stand on the VSS rail and pfets hang from the VDD rail, each stage's pfets over its nfets, and every net inside the slice runs on the metal3 channel track whose index the script writes for it, with a VSS track between each stage's input and output. Control lines that reach several blocks run in a band of tracks under the VSS rail, and the switches, dummies, footers and sampler gates take their gates from it on a stub from below, so no switching line enters the channel beside a quiet net. Wide devices have an even number of fingers with shared drains at the kit's minimum contact distance. The script stops when two nets share a stretch of track or two stubs meet. The slice is 268.9 by 30.0 um, the sampler 19.5 by 17.0 um and the driver 54.0 by 16.6 um. All three cells have 0 errors in Magic's full DRC and in the kit's KLayout deck, and netgen LVS matches each schematic (`make layout-check`, the part of `make layout` that sign-off runs).
 
-`signoff run signoff/slice.toml` ends SIGNOFF OPEN, with the chain gain row below as its one open item: DRC, LVS and capacitance extraction of the three cells pass, and so does the extracted slice's offset over 30 fixed-seed samples at tt, 0.81 mV sigma (mean -0.13 mV, -2.01 to +1.39 mV) against 5 mV, with the drawn sampler and gate driver in the bench (clean-clone CI); the planted layout fault (`tests/faults/layout_joint_open.patch`, an open joint on every quiet net) fails LVS. With no mismatch the extracted slice trips 0.1 mV below VREF at tt and 3.8 mV below at ff_hot; at ss_cold it has not decided when the bench reads D, 2 ns after LAT (`signoff sim signoff/slice.toml offset --corner C --samples 0`). The drawn slice has too little gain, though: stage 3's output moves 19.4, 1.94 and 21.9 mV per mV of input where LAT rises at tt, ss_cold and ff_hot (`signoff sim signoff/slice.toml chain_gain --corner C`, row chain_gain, at least 100, pending), against 213, 169 and 99 on the bare schematic (the same with `--schematic`). `make layout` prints each quiet net's capacitance from the extraction beside the redraw's targets (`scripts/netcap.tcl`): O1 185 fF in all against 90, O2 134 against 75, X3 122 against 40, PLATE 140 against 50, and 4.7 to 6.9 fF from each stage's input to its own output against 0.5, so 20 of its 21 targets are missed. The first drawn slice was 44 mV off and decided late; the causes and the changes to the circuit and the drawing are in `doc/failures.rst`. Among them: the latch now compares stage 3's output with a diode-tied copy of one unit of stage 3 through a pfet input pair, the local gates and the gate driver are sized for their drawn loads, and the dummies are trimmed on the drawn slice. The layout is shown in `doc/slice_layout.png`.
+`signoff run signoff/slice.toml` judges the drawn slice: DRC, LVS and capacitance extraction of the three cells, the extracted slice's offset over 30 fixed-seed samples at tt against 5 mV (with the drawn sampler and gate driver in the bench) and the chain gain row, at least 100 V/V at every corner in fast mode. Stage 3's output moves 314, 138 and 204 mV per mV of input where LAT rises at tt, ss_cold and ff_hot on the extracted slice (`signoff sim signoff/slice.toml chain_gain --corner C`), against 19.4, 1.94 and 21.9 on the second drawing. The planted layout fault (`tests/faults/layout_drop_open.patch`, an open via at every drop from the channel to the control band) leaves DRC clean and fails LVS. With no mismatch the extracted slice trips -0.68, -0.02 and +0.14 mV from VREF at tt, ss_cold and ff_hot in fast mode and -0.68, -0.65 and +0.68 mV in slow mode (`signoff sim signoff/slice.toml offset --corner C --samples 0` and `offset_slow`). P3L, which releases stage 3, falls 0.39, 0.53 and 0.31 ns after P2 (`p3_delay`), and the latch's own decision offset, with stage 3's output forced, is 30.3 mV at ss_cold and 88.0 mV at ff_hot, 0.22 and 0.43 mV referred to the input (`latch_offset`). `make layout` prints each quiet net's capacitance from the extraction beside the plan's targets (`scripts/netcap.tcl`): O1 44.9 fF in all against 90, O2 35.9 against 75, X3 30.3 against 40 and PLATE 48.0 against 50 are met, while each stage's input to its own output (3.8 to 4.9 fF against 0.5), X3's wire (22.3 fF against 3), P3L (53.8 fF against 30) and LAT and LATB to REF, SA and SB (up to 0.90 fF against 0.2) are missed, 9 of the 21 targets. The earlier drawings and the changes that the third one needed (the amplifier sized again for its drawn loads, a local delay for stage 3, a faster latch, a new dummy trim) are in `doc/failures.rst`. The layout is shown in `doc/slice_layout.png`.
 
 ### Crossings
 
