@@ -360,11 +360,11 @@ extracted slice (capacitance only) with the drawn sampler and gate driver, in fa
      - Multi-finger devices with shared drains at the kit's minimum contact distance, contacts
        on wide fingers only over their middle 1.2 um, a VSS track between each stage's input
        and output tracks. ``scripts/netcap.tcl`` prints the report in ``make layout``.
-     - O1 44.9 fF in all against 90, O2 35.9 against 75, X3 30.3 against 40, PLATE 48.0
+     - O1 44.9 fF in all against 90, O2 35.9 against 75, X3 30.5 against 40, PLATE 48.0
        against 50; stage inputs 7.6 to 9.2 fF of wire to ground against 15; P1L 19.5 fF against
        30; O1-O2 and O2-X3 0.001 fF. Missed: each stage input to its own output 3.8 to 4.9 fF
-       against 0.5 (0.8 fF of it inside the devices), X3 22.3 fF of wire against 3, P3L 53.8
-       fF against 30, LAT to REF 0.23 fF and LATB to REF, SA and SB 0.48 to 0.90 fF against
+       against 0.5 (0.8 fF of it inside the devices), X3 22.4 fF of wire against 3, P3L 53.8
+       fF against 30, LAT to REF 0.24 fF and LATB to REF, SA and SB 0.54 to 0.92 fF against
        0.2. The chain gain below is met with these.
    * - H3
      - No figure said whether the chain has gain.
@@ -380,7 +380,8 @@ extracted slice (capacitance only) with the drawn sampler and gate driver, in fa
      - high
      - Minimum shared diffusion on the sampler's gates and dummies; the tap decoupling stays
        at 4.4 pF.
-     - PLATE 48.0 fF in all against 50 (``make layout``). KICKBACK_PLACEHOLDER
+     - PLATE 48.0 fF in all against 50 (``make layout``). ``make kickback`` on the extracted
+       slices at ss_cold (``benches/drawn.toml``) has not run to its end yet: open.
    * - H5
      - The dummy trim was void after the redraw, and P3L followed P2 too closely.
      - high

@@ -24,23 +24,23 @@ Every analog block is hand-written SPICE on the SKY130 kit; the controller runs 
 
 ## Results
 
-All figures below are from the schematic (transistors in ngspice, with junction areas, estimated wire loads and MIM bottom-plate parasitics). The slice is drawn and checked in `signoff/slice.toml` (below), but the converter still runs on the schematic slice with its estimated loads (`cells/slice_loaded.spice`), because the drawn slice has too little gain and does not decide in time at ss_cold (see the design failures). There is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.2 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 10 mV gap, which can only read worse than the truth.
+All figures below are from the schematic (transistors in ngspice, with junction areas) unless a row says otherwise. The converter runs on the schematic slice loaded with the wire and plate capacitance that the extraction of the drawn slice gives (`cells/slice_loaded.spice`); the drawn slice itself is signed off in `signoff/slice.toml` (below), and one fast ramp has run on fifteen extracted slices outside CI. There is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.2 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 10 mV gap, which can only read worse than the truth.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
 | function_typ, function: gross errors, fast ramp | 0 | 0 | 0 | 0 | `sim ramp_fast C` |
 | fast_missing_codes | 0 | 0 | 0 | 0 | same runs |
-| fast_transitions: worst transition error (bound) | 0.4 LSB | 0.114 LSB | 0.117 LSB | 0.119 LSB | same runs |
-| fast_transitions_stretch (printed, gates nothing) | 0.3 LSB | met | met | met | same runs |
+| fast_transitions: worst transition error (bound) | 0.4 LSB | 0.287 LSB | 0.121 LSB | 0.311 LSB | same runs |
+| fast_transitions_stretch (printed, gates nothing) | 0.3 LSB | met | met | missed by 0.011 LSB | same runs |
 | slow_missing_codes | 0 | 0 | 0 | 0 | `sim ramp_slow C` |
-| slow_transitions: worst transition error (bound) | 0.4 LSB | 0.218 LSB | 0.231 LSB | 0.207 LSB | same runs |
-| offset_sigma, 30 samples | 5 mV | 0.88 mV (mean -0.58 mV) | | | `make mc` (`sim offset tt --samples 30`) |
+| slow_transitions: worst transition error (bound) | 0.4 LSB | 0.192 LSB | 0.171 LSB | 0.210 LSB | same runs |
+| offset_sigma, 30 samples | 5 mV | 0.85 mV | | | `make mc` (`sim offset tt --samples 30`) |
 | wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 5 | 6 | 5 | `sim wake C` |
 | wake_strobes (own row): strobes after a release whose code is not the steady one | 0 | 0 | 0 | 0 | same runs; VALID first rises at the seventh sample clock in every window |
-| power_fast (analog part only) | 20 mW | 12.0 mW | | | `sim power tt` |
-| power_slow (analog part only) | 7 mW | 4.93 mW | | | `sim power tt` |
-| power_down (analog part only) | 2 uA | 0.195 uA (entered during auto-zero), 0.181 uA (during amplification), read 290 ns after PD | | | `sim power tt` |
-| az_stability: smallest phase margin | 60 deg | 70.3 | 76.7 | 68.5 | `sim az_loop C` |
+| power_fast (analog part only) | 20 mW | 15.0 mW | | | `sim power tt` |
+| power_slow (analog part only) | 7 mW | 4.88 mW | | | `sim power tt` |
+| power_down (analog part only) | 2 uA | 0.214 uA (entered during auto-zero), 0.203 uA (during amplification), read 290 ns after PD | | | `sim power tt` |
+| az_stability: smallest phase margin | 60 deg | 77.7 | 82.5 | 77.2 | `sim az_loop C` |
 | ladder_taps (own row): worst tap error, reference 3.5 to 5.5 Ohm, supply 1.7 and 1.9 V | 3 mV | 2.01 mV | 2.71 mV | 2.13 mV | `sim ladder C` |
 | ctrl_phases, ctrl_codes (own rows): controller in ngspice through its kit buffers | 0 | 0 | 0 | 0 | `sim ctrl C` |
 | kickback (no row, 3 mV budgeted, earlier netlists): shift of transitions 4 / 12, fast mode | | -1.5 / +1.0 mV | -0.5 / +1.5 mV | -2.5 / +1.0 mV | `make kickback` (`signoff sim benches/long.toml kickback_fast --corner C`) |
@@ -48,11 +48,11 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`), run with the first switch (6.9 Ohm) and a 3 to 6 Ohm window |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
 
-The figures above for the ramps, offset, wake, power, az_stability, ladder and controller rows come from the clean-clone CI of the commit that loaded the controller's clock pin (`.ci/run`, empty HOME, 8 cores, nothing else on the machine). It took 30.9 minutes of wall time and 202 CPU minutes: 15.7 to 16.4 CPU minutes on each fast ramp, 21.6 to 23.4 on each slow ramp, 8.7 to 9.2 on each wake run, 10.0 on the power run, 19.3 on the 30 schematic offset samples and 26.1 on the 30 extracted ones in `signoff/slice.toml`. The CI of the commit before, without the clock-pin load and with other simulations beside it for about half of the run, gave the same rows within 0.004 LSB in 35.8 minutes. In the last CI the fast ramp's transitions at tt, from 1 to 15, lie within 0.7 mV of their ideal points (0.5493 to 1.2503 V), so most of each bound is the half gap. Rows marked "earlier netlists" ran before the latch, the local gates and the gate driver grew for the drawn slice, and have not been rerun.
+The figures above for the ramps, offset, wake, power, az_stability, ladder and controller rows come from the clean-clone CI of the commit that widened the latch for the controller's capture (`.ci/run`, empty HOME, 8 cores, nothing else on the machine), with the amplifier sized for the drawn loads and the slice loaded as extracted. It took 34.7 minutes of wall time and 226 CPU minutes: 17.1 to 18.5 CPU minutes on each fast ramp, 24.4 to 24.7 on each slow ramp, 9.4 to 10.1 on each wake run and 10.9 on the power run. In the fast ramps transition 1 sits 9.3 mV (tt) and 10.5 mV (ff_hot) above its ideal point (0.55 V), about one step of the ramp, while transitions 2 to 15 lie within 0.9 mV of theirs and every transition at ss_cold within 1.1 mV; the ramp reaches transition 1 in its third conversion after the lead-in, and the cause is not measured yet. Rows marked "earlier netlists" ran before the latch, the local gates and the gate driver grew for the drawn slice, and have not been rerun.
 
 ### Near-Nyquist tone
 
-The tone bench drives 31 cycles in 64 conversions, 0.39 V peak about 0.9 V, and fits a sine of that frequency to the last 64 codes (`scripts/tone.tcl`). `ideal_sndr_db` is the same fit to the ideal codes of the sampled input, an ideal 4-bit quantiser's figure for this record. The tone has no row; the specification's SNDR row comes from the model, which is not built yet. Runs: `signoff sim benches/long.toml tone_MODE --corner C` (schematic), with the 10 fF clock-pin load described in the design failures.
+The tone bench drives 31 cycles in 64 conversions, 0.39 V peak about 0.9 V, and fits a sine of that frequency to the last 64 codes (`scripts/tone.tcl`). `ideal_sndr_db` is the same fit to the ideal codes of the sampled input, an ideal 4-bit quantiser's figure for this record. The tone has no row; the specification's SNDR row comes from the model, which is not built yet. Runs: `signoff sim benches/long.toml tone_MODE --corner C` (schematic), with the 10 fF clock-pin load described in the design failures. These tones ran with the earlier netlists, before the amplifier, the latch and the slice's loads changed for the third drawing, and have not been rerun.
 
 | mode | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -63,19 +63,19 @@ The tone bench drives 31 cycles in 64 conversions, 0.39 V peak about 0.9 V, and 
 
 The wake conversions see 0.9 V, exactly transition 8, so a code of 7 or 8 is right there. A fast tone took 13.4 to 14.8 CPU minutes and a slow one 19.7 to 21.4, six at once.
 
-The converter has also run once on fifteen extracted slices and the extracted gate driver, at tt, outside CI (a scratch configuration that lists the slice and the driver with their layouts; the driver as drawn before its stages were widened): 1 gross error, no missing code and a worst transition error of 0.20 LSB, in 49 CPU minutes. Transitions 3, 4 and 12 sit 7.5, 7.4 and 5.9 mV from their ideal points. That run is not a row; function_typ would miss by the one gross error, and the drawn slice is too slow at ss_cold, so the rows stay on the schematic slice.
+The converter has also run once on fifteen extracted slices and the extracted gate driver, at tt, outside CI (`make layout`, which ends with `signoff sim benches/drawn.toml ramp_fast --corner tt`): no gross error, no missing code and a worst transition error of 0.210 LSB (bound), in 36 CPU minutes with seven other runs beside it. The transitions lie 0 to 5.5 mV below their ideal points, the shift growing from tap 2 to tap 15; its cause is not measured yet, and the sampler's level-dependent step (R8, still open) is the likely one. That run used the latch before its last widening, 2.0 um on the sampler's nfet dummy and 1.6 um on XD1; it is not a row.
 
-The kickback runs were made before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm after the crossing runs; at tt that moves tap 1 by less than 0.1 mV and the other taps by less. Every ramp and tone above ran with the wide switch. A whole CI holds three fast and three slow ramps at 0.2 LSB. On a machine 2.2 times slower, which has been seen, the same CI would take about 70 minutes, inside CI's 120, but the one converter run on fifteen extracted slices took about twice a schematic ramp's CPU time, so the move onto them needs a drawn slice with fewer parasitic elements or a shorter CI ramp to stay within 45 minutes. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The kickback runs were made with earlier netlists, before the amplifier was sized for the drawn loads, and before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm; `make kickback` now also runs both modes at ss_cold on fifteen extracted slices, which has not been run yet. A whole CI holds three fast and three slow ramps at 0.2 LSB. On fifteen extracted slices a fast ramp takes about twice the CPU time of one on the schematic, so moving every converter row onto them would take CI past the plan's 45 minutes; the rows stay on the schematic slice with the extracted loads, and the layout item stays open. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
 ### Amplifier sizing
 
-`make sweep` runs one amplifier stage with its real load (the next stage's 50 fF MIM and gate) at constant current over m = 0.8 to 3 and L = 0.25, 0.35 and 0.5 um at every corner. At L = 0.35 um every m from 1.2 to 2.5 scores within 5 % on the spread of A1 and Td over the corners, so the sweep gives no reason to move the present m = 1.8. L = 0.25 um loses the feedback switch's 0.15 V of overdrive at ss_cold, and L = 0.5 um keeps too little chain gain at ff_hot for m of 1.6 and more. For the present stage it gives V1 of 0.648, 0.606 and 0.697 V, A1 of 51, 54 and 40, and a switch overdrive of 0.31, 0.19 and 0.44 V at tt, ss_cold and ff_hot (schematic, `make sweep`). Against the paper's T_pd(N) the optimum is N = 5, and N = 3 is 12 % slower, on the broad minimum.
+The sweep below ran on the earlier stage (pfet 0.25 um, Wp = 0.75 Wn, C2 and C3 50 fF) and has not been rerun. The present stage (pfet 0.18 um, Wp = 0.5 Wn, leg B three times leg A, C2 and C3 150 fF) was chosen by chain-gain runs with the drawn loads, as the design failures describe. `make sweep` runs one amplifier stage with its real load (the next stage's 50 fF MIM and gate) at constant current over m = 0.8 to 3 and L = 0.25, 0.35 and 0.5 um at every corner. At L = 0.35 um every m from 1.2 to 2.5 scores within 5 % on the spread of A1 and Td over the corners, so the sweep gave no reason to move the m = 1.8 of that stage. L = 0.25 um loses the feedback switch's 0.15 V of overdrive at ss_cold, and L = 0.5 um keeps too little chain gain at ff_hot for m of 1.6 and more. For that stage it gave V1 of 0.648, 0.606 and 0.697 V, A1 of 51, 54 and 40, and a switch overdrive of 0.31, 0.19 and 0.44 V at tt, ss_cold and ff_hot (schematic, `make sweep`). Against the paper's T_pd(N) the optimum is N = 5, and N = 3 is 12 % slower, on the broad minimum.
 
 ### Drawn slice
 
 `make layout` draws the comparator slice in Magic from the kit's device generators (`layout/slice.tcl`), and in the same session the sampler and the gate driver alone, which the offset bench also instantiates (fourteen more samplers, one driver). The slice is drawn in signal-flow order: the local gates, the sampler, C1, stage 1, C2, stage 2, C3, stage 3, the latch and its buffer. Nfets stand on the VSS rail and pfets hang from the VDD rail, each stage's pfets over its nfets, and every net inside the slice runs on the metal3 channel track whose index the script writes for it, with a VSS track between each stage's input and output. Control lines that reach several blocks run in a band of tracks under the VSS rail, and the switches, dummies, footers and sampler gates take their gates from it on a stub from below, so no switching line enters the channel beside a quiet net. Wide devices have an even number of fingers with shared drains at the kit's minimum contact distance. The script stops when two nets share a stretch of track or two stubs meet. The slice is 268.9 by 30.0 um, the sampler 19.5 by 17.0 um and the driver 54.0 by 16.6 um. All three cells have 0 errors in Magic's full DRC and in the kit's KLayout deck, and netgen LVS matches each schematic (`make layout-check`, the part of `make layout` that sign-off runs).
 
-`signoff run signoff/slice.toml` judges the drawn slice: DRC, LVS and capacitance extraction of the three cells, the extracted slice's offset over 30 fixed-seed samples at tt against 5 mV (with the drawn sampler and gate driver in the bench) and the chain gain row, at least 100 V/V at every corner in fast mode. Stage 3's output moves 314, 138 and 204 mV per mV of input where LAT rises at tt, ss_cold and ff_hot on the extracted slice (`signoff sim signoff/slice.toml chain_gain --corner C`), against 19.4, 1.94 and 21.9 on the second drawing. The planted layout fault (`tests/faults/layout_drop_open.patch`, an open via at every drop from the channel to the control band) leaves DRC clean and fails LVS. With no mismatch the extracted slice trips -0.68, -0.02 and +0.14 mV from VREF at tt, ss_cold and ff_hot in fast mode and -0.68, -0.65 and +0.68 mV in slow mode (`signoff sim signoff/slice.toml offset --corner C --samples 0` and `offset_slow`). P3L, which releases stage 3, falls 0.39, 0.53 and 0.31 ns after P2 (`p3_delay`), and the latch's own decision offset, with stage 3's output forced, is 30.3 mV at ss_cold and 88.0 mV at ff_hot, 0.22 and 0.43 mV referred to the input (`latch_offset`). `make layout` prints each quiet net's capacitance from the extraction beside the plan's targets (`scripts/netcap.tcl`): O1 44.9 fF in all against 90, O2 35.9 against 75, X3 30.3 against 40 and PLATE 48.0 against 50 are met, while each stage's input to its own output (3.8 to 4.9 fF against 0.5), X3's wire (22.3 fF against 3), P3L (53.8 fF against 30) and LAT and LATB to REF, SA and SB (up to 0.90 fF against 0.2) are missed, 9 of the 21 targets. The earlier drawings and the changes that the third one needed (the amplifier sized again for its drawn loads, a local delay for stage 3, a faster latch, a new dummy trim) are in `doc/failures.rst`. The layout is shown in `doc/slice_layout.png`.
+`signoff run signoff/slice.toml` judges the drawn slice: DRC, LVS and capacitance extraction of the three cells, the extracted slice's offset over 30 fixed-seed samples at tt against 5 mV (with the drawn sampler and gate driver in the bench) and the chain gain row, at least 100 V/V at every corner in fast mode. In the clean-clone CI it ends SIGNOFF PASS: the 30 samples give 0.70 mV sigma (mean -0.81 mV, -2.13 to +0.64 mV), and the planted layout fault is caught. Stage 3's output moves 312, 136 and 205 mV per mV of input where LAT rises at tt, ss_cold and ff_hot on the extracted slice (`signoff sim signoff/slice.toml chain_gain --corner C`), against 19.4, 1.94 and 21.9 on the second drawing. The planted layout fault (`tests/faults/layout_drop_open.patch`, an open via at every drop from the channel to the control band) leaves DRC clean and fails LVS. With no mismatch the extracted slice trips -0.72, -0.29 and -0.06 mV from VREF at tt, ss_cold and ff_hot in fast mode and -0.80, -1.31 and +0.45 mV in slow mode (`signoff sim signoff/slice.toml offset --corner C --samples 0` and `offset_slow`); slow mode at ss_cold misses the plan's 1 mV. P3L, which releases stage 3, falls 0.39, 0.53 and 0.31 ns after P2 (`p3_delay`), and the latch's own decision offset, with stage 3's output forced, is 37.3 mV at ss_cold and 114.6 mV at ff_hot, 0.27 and 0.56 mV referred to the input (`latch_offset`, D read 8 ns after LAT; forcing stage 3's output leaves its own kick out, so the bench reads high). `make layout` prints each quiet net's capacitance from the extraction beside the plan's targets (`scripts/netcap.tcl`): O1 44.9 fF in all against 90, O2 35.9 against 75, X3 30.5 against 40 and PLATE 48.0 against 50 are met, while each stage's input to its own output (3.8 to 4.9 fF against 0.5), X3's wire (22.4 fF against 3), P3L (53.8 fF against 30) and LAT and LATB to REF, SA and SB (up to 0.92 fF against 0.2) are missed, 9 of the 21 targets. The earlier drawings and the changes that the third one needed (the amplifier sized again for its drawn loads, a local delay for stage 3, a faster latch, a new dummy trim) are in `doc/failures.rst`. The layout is shown in `doc/slice_layout.png`.
 
 ### Crossings
 
@@ -116,11 +116,12 @@ make test           # Tcl measurement tests, controller tests, then signoff run
 | `make rtl` | compiles the controller for d_cosim (build/rtl/citrine_ctrl.vvp) |
 | `make typ MODE=fast\|slow` | the ramp and the near-Nyquist tone at tt |
 | `make corners MODE=fast\|slow` | the same benches at tt, ss_cold and ff_hot |
-| `make kickback` | the kickback benches in both modes at every corner |
+| `make kickback` | the kickback benches in both modes at every corner, then both modes at ss_cold on fifteen extracted slices (`benches/drawn.toml`) |
 | `make mc` | the offset bench on one slice and the ladder bench, 30 fixed seeds each; prints each offset, their mean and sigma (`scripts/samples.tcl`) |
 | `make sweep` | the amplifier stage's sweep of V1, A1, Av and Td against m and L at every corner, written to `doc/sweep/CORNER.csv`, and the choice of m and L |
-| `make layout` | draws the comparator slice, the sampler and the gate driver in Magic (`layout/slice.tcl`), checks each with Magic DRC, the kit's KLayout deck and netgen LVS, and prints the quiet nets' capacitance from the extraction beside the redraw's targets; `make draw` only draws |
-| `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `make layout`, `signoff run signoff/slice.toml`, `signoff run signoff/citrine.toml` |
+| `make layout` | `make layout-check`, then the fast ramp at tt on fifteen extracted slices (`benches/drawn.toml`, about 36 CPU minutes) |
+| `make layout-check` | draws the comparator slice, the sampler and the gate driver in Magic (`layout/slice.tcl`), checks each with Magic DRC, the kit's KLayout deck and netgen LVS, and prints the quiet nets' capacitance from the extraction beside the plan's targets; `make draw` only draws |
+| `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `make layout-check`, `signoff run signoff/slice.toml`, `signoff run signoff/citrine.toml` |
 
 The whole-converter ramps are long: at 0.2 LSB a conversion a fast ramp takes 16 to 20 CPU minutes on one ngspice thread and a slow one 22 to 25 (the last two CIs), so CI runs both at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`) and print the tone's SNDR beside its codes. `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
 
