@@ -130,14 +130,14 @@ Drawn slice too slow at ss_cold
    inverters became narrower, the pfets 0.18 um long (the largest gain at ss_cold, where the pfet
    limits the current), leg B three times leg A and the footers half the nfet width. With the
    target loads the schematic then gave 459, 202 and 336 V/V, with 80 degrees or more of
-   auto-zero margin and 13.2 mW analog in fast mode.
+   auto-zero margin and 13.2 mW analog in fast mode (15.0 mW after the latch was widened, below).
 
    The slice is now drawn in signal-flow order, with every net on a track whose index is written
    for it, multi-finger devices with shared drains at the kit's minimum contact distance, a
    control band under the VSS rail, each stage's pfets over its nfets and a VSS track between
-   each stage's input and output tracks. Its quiet nets carry O1 44.9 fF, O2 35.9, X3 30.3 and
-   PLATE 48.5 fF in all (``make layout``), and the extracted chain gain is 145, 134 and 134 V/V
-   at tt, ss_cold and ff_hot.
+   each stage's input and output tracks. Its quiet nets carry O1 44.9 fF, O2 35.9, X3 30.5 and
+   PLATE 48.0 fF in all (``make layout``), and with the latch and the trim below the extracted
+   chain gain is 312, 136 and 205 V/V at tt, ss_cold and ff_hot.
 
 Drawn latch too slow at ss_cold
    On the third drawing the offset bench at ss_cold still found D low at both ends of its

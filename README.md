@@ -43,7 +43,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | az_stability: smallest phase margin | 60 deg | 77.7 | 82.5 | 77.2 | `sim az_loop C` |
 | ladder_taps (own row): worst tap error, reference 3.5 to 5.5 Ohm, supply 1.7 and 1.9 V | 3 mV | 2.01 mV | 2.71 mV | 2.13 mV | `sim ladder C` |
 | ctrl_phases, ctrl_codes (own rows): controller in ngspice through its kit buffers | 0 | 0 | 0 | 0 | `sim ctrl C` |
-| kickback (no row, 3 mV budgeted, earlier netlists): shift of transitions 4 / 12, fast mode | | -1.5 / +1.0 mV | -0.5 / +1.5 mV | -2.5 / +1.0 mV | `make kickback` (`signoff sim benches/long.toml kickback_fast --corner C`) |
+| kickback (no row, 3 mV budgeted): shift of transitions 4 / 12, fast mode | | -1.5 / +1.0 mV | -1.5 / +2.0 mV | -2.0 / +1.0 mV | `make kickback` (`signoff sim benches/long.toml kickback_fast --corner C`) |
 | kickback (no row, 3 mV budgeted, earlier netlists): shift of transitions 4 / 12, slow mode | | -1.0 / +1.0 mV | -1.5 / +1.5 mV | -1.0 / +0.5 mV | `make kickback` (`kickback_slow`) |
 | ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`), run with the first switch (6.9 Ohm) and a 3 to 6 Ohm window |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
