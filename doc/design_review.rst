@@ -380,8 +380,12 @@ extracted slice (capacitance only) with the drawn sampler and gate driver, in fa
      - high
      - Minimum shared diffusion on the sampler's gates and dummies; the tap decoupling stays
        at 4.4 pF.
-     - PLATE 48.0 fF in all against 50 (``make layout``). ``make kickback`` on the extracted
-       slices at ss_cold (``benches/drawn.toml``) has not run to its end yet: open.
+     - PLATE 48.0 fF in all against 50 (``make layout``). Fast mode at ss_cold on fifteen
+       extracted slices (``signoff sim benches/drawn.toml kickback_fast --corner ss_cold``):
+       transition 4 shifts -1.0 mV and transition 12 +3.5 mV with the other gates closing,
+       over the 3 mV budget (+2.0 mV on the schematic with the drawn loads): open. Slow mode on
+       the extracted slices did not finish in the session (one case of four in 30 CPU
+       minutes).
    * - H5
      - The dummy trim was void after the redraw, and P3L followed P2 too closely.
      - high

@@ -183,6 +183,14 @@ Trip point 3.4 mV low on the third drawing
    misses the plan's 1 mV by 0.31 mV and is open: XD1 at 1.8 um moved it only to -1.23 mV and
    took fast mode at ss_cold to +0.68 mV.
 
+Kickback at tap 12 over budget on the extracted slices (open)
+   On fifteen extracted slices at ss_cold in fast mode, transition 12 moves +3.5 mV when the
+   other fourteen reference gates close with it, against +2.0 mV on the schematic with the drawn
+   loads and the 3 mV that the 4.4 pF tap decoupling was sized for (``signoff sim
+   benches/drawn.toml kickback_fast --corner ss_cold``). The plate itself carries 48.0 fF drawn,
+   under the plan's 50 fF, so the extra kick comes from elsewhere in the drawn slice; it is not
+   traced yet. The plan's fallback is more decoupling on each tap.
+
 Simulation
 ----------
 

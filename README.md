@@ -44,7 +44,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | ladder_taps (own row): worst tap error, reference 3.5 to 5.5 Ohm, supply 1.7 and 1.9 V | 3 mV | 2.01 mV | 2.71 mV | 2.13 mV | `sim ladder C` |
 | ctrl_phases, ctrl_codes (own rows): controller in ngspice through its kit buffers | 0 | 0 | 0 | 0 | `sim ctrl C` |
 | kickback (no row, 3 mV budgeted): shift of transitions 4 / 12, fast mode | | -1.5 / +1.0 mV | -1.5 / +2.0 mV | -2.0 / +1.0 mV | `make kickback` (`signoff sim benches/long.toml kickback_fast --corner C`) |
-| kickback (no row, 3 mV budgeted, earlier netlists): shift of transitions 4 / 12, slow mode | | -1.0 / +1.0 mV | -1.5 / +1.5 mV | -1.0 / +0.5 mV | `make kickback` (`kickback_slow`) |
+| kickback (no row, 3 mV budgeted): shift of transitions 4 / 12, slow mode | | -1.5 / +1.5 mV | -1.0 / +1.0 mV | -1.0 / +0.5 mV | `make kickback` (`kickback_slow`) |
 | ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`), run with the first switch (6.9 Ohm) and a 3 to 6 Ohm window |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
 
@@ -65,7 +65,7 @@ The wake conversions see 0.9 V, exactly transition 8, so a code of 7 or 8 is rig
 
 The converter has also run once on fifteen extracted slices and the extracted gate driver, at tt, outside CI (`make layout`, which ends with `signoff sim benches/drawn.toml ramp_fast --corner tt`): no gross error, no missing code and a worst transition error of 0.210 LSB (bound), in 36 CPU minutes with seven other runs beside it. The transitions lie 0 to 5.5 mV below their ideal points, the shift growing from tap 2 to tap 15; its cause is not measured yet, and the sampler's level-dependent step (R8, still open) is the likely one. That run used the latch before its last widening, 2.0 um on the sampler's nfet dummy and 1.6 um on XD1; it is not a row.
 
-The kickback runs were made with earlier netlists, before the amplifier was sized for the drawn loads, and before the ladder's power-down switch was widened from 6.9 to 1.7 Ohm; `make kickback` now also runs both modes at ss_cold on fifteen extracted slices, which has not been run yet. A whole CI holds three fast and three slow ramps at 0.2 LSB. On fifteen extracted slices a fast ramp takes about twice the CPU time of one on the schematic, so moving every converter row onto them would take CI past the plan's 45 minutes; the rows stay on the schematic slice with the extracted loads, and the layout item stays open. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The kickback runs above use the present netlists, on the schematic with the drawn loads, and took about 25 CPU minutes each in fast mode. On fifteen extracted slices at ss_cold in fast mode (`signoff sim benches/drawn.toml kickback_fast --corner ss_cold`, part of `make kickback`) transition 4 shifts -1.0 mV and transition 12 +3.5 mV, over the 3 mV that the tap decoupling was sized for; slow mode on the extracted slices did not finish in the session. A whole CI holds three fast and three slow ramps at 0.2 LSB. On fifteen extracted slices a fast ramp takes about twice the CPU time of one on the schematic, so moving every converter row onto them would take CI past the plan's 45 minutes; the rows stay on the schematic slice with the extracted loads, and the layout item stays open. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
 ### Amplifier sizing
 
