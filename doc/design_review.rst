@@ -384,7 +384,7 @@ extracted slice (capacitance only) with the drawn sampler and gate driver, in fa
        extracted slices (``signoff sim benches/drawn.toml kickback_fast --corner ss_cold``):
        transition 4 shifts -1.0 mV and transition 12 +3.5 mV with the other gates closing,
        over the 3 mV budget (+2.0 mV on the schematic with the drawn loads): open. Slow mode on
-       the extracted slices did not finish in the session (one case of four in 30 CPU
+       the extracted slices has not been run to its end (one case of four took 30 CPU
        minutes).
    * - H5
      - The dummy trim was void after the redraw, and P3L followed P2 too closely.

@@ -65,7 +65,7 @@ The wake conversions see 0.9 V, exactly transition 8, so a code of 7 or 8 is rig
 
 The converter has also run once on fifteen extracted slices and the extracted gate driver, at tt, outside CI (`make layout`, which ends with `signoff sim benches/drawn.toml ramp_fast --corner tt`): no gross error, no missing code and a worst transition error of 0.210 LSB (bound), in 36 CPU minutes with seven other runs beside it. The transitions lie 0 to 5.5 mV below their ideal points, the shift growing from tap 2 to tap 15; its cause is not measured yet, and the sampler's level-dependent step (R8, still open) is the likely one. That run used the latch before its last widening, 2.0 um on the sampler's nfet dummy and 1.6 um on XD1; it is not a row.
 
-The kickback runs above use the present netlists, on the schematic with the drawn loads, and took about 25 CPU minutes each in fast mode. On fifteen extracted slices at ss_cold in fast mode (`signoff sim benches/drawn.toml kickback_fast --corner ss_cold`, part of `make kickback`) transition 4 shifts -1.0 mV and transition 12 +3.5 mV, over the 3 mV that the tap decoupling was sized for; slow mode on the extracted slices did not finish in the session. A whole CI holds three fast and three slow ramps at 0.2 LSB. On fifteen extracted slices a fast ramp takes about twice the CPU time of one on the schematic, so moving every converter row onto them would take CI past the plan's 45 minutes; the rows stay on the schematic slice with the extracted loads, and the layout item stays open. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The kickback runs above use the present netlists, on the schematic with the drawn loads, and took about 25 CPU minutes each in fast mode. On fifteen extracted slices at ss_cold in fast mode (`signoff sim benches/drawn.toml kickback_fast --corner ss_cold`, part of `make kickback`) transition 4 shifts -1.0 mV and transition 12 +3.5 mV, over the 3 mV that the tap decoupling was sized for; slow mode on the extracted slices has not been run to its end. A whole CI holds three fast and three slow ramps at 0.2 LSB. On fifteen extracted slices a fast ramp takes about twice the CPU time of one on the schematic, so moving every converter row onto them would take CI past the plan's 45 minutes; the rows stay on the schematic slice with the extracted loads, and the layout item stays open. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
 
 ### Amplifier sizing
 
