@@ -268,7 +268,8 @@ proc fet {name x} {
         set contact 0.275
     }
     set last [expr {$x + $nf * $p}]
-    set strips [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $nf] {expr {$x + $k * $p}}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend strips [expr {$x + $k * $p}] }
 
     # Vias on the strips sit 0.2 um inside the diffusion, or in its middle when it is narrow. On wide
     # fingers the contacts cover only the middle 1.2 um, because each contact's edge along the gate
@@ -282,17 +283,17 @@ proc fet {name x} {
         set drain_y [expr {$inner - $side * 0.2}]
         set source_y [expr {$outer + $side * 0.2}]
     } else {
-        set drain_y [expr {($outer + $inner) / 2.0}]
-        set source_y $drain_y
+        set drain_y $centre
+        set source_y $centre
     }
-    generate $model [string map {. _} $::top.$name] [expr {$x + $nf * $p / 2.0}] [expr {($outer + $inner) / 2.0}] $settings
+    generate $model [string map {. _} $::top.$name] [expr {$x + $nf * $p / 2.0}] $centre $settings
     set target [expr {$pfet ? "m4" : "m2"}]
     set dummy [expr {$drain eq $source}]
 
     # DRAINS
     set xs {}
-    foreach k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $nf] x_strip $strips {
-        if {$dummy || $k % 2 == 1} { lappend xs $x_strip }
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$dummy || $k % 2 == 1} { lappend xs [lindex $strips $k] }
     }
     foreach x_strip $xs { strip_via $x_strip $drain_y }
     rect m2 [expr {[lindex $xs 0] - 0.13}] [expr {$drain_y - 0.18}] [expr {[lindex $xs end] + 0.13}] [expr {$drain_y + 0.18}]
@@ -308,9 +309,7 @@ proc fet {name x} {
     # SOURCES
     if {!$dummy} {
         set xs {}
-        foreach k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $nf] x_strip $strips {
-            if {$k % 2 == 0} { lappend xs $x_strip }
-        }
+        for {set k 0} {$k <= $nf} {incr k 2} { lappend xs [lindex $strips $k] }
         foreach x_strip $xs { strip_via $x_strip $source_y }
         set x_source [expr {$x - 0.45}]
         rect m2 [expr {$x_source - 0.13}] [expr {$source_y - 0.18}] [expr {[lindex $xs end] + 0.13}] [expr {$source_y + 0.18}]
