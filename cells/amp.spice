@@ -17,7 +17,7 @@ XH1B H1B ENB_N VDD VDD sky130_fd_pr__pfet_01v8 w=12.1 l=0.15 ad=3.51 as=3.51 pd=
 XP1B O1 G1 H1B VDD sky130_fd_pr__pfet_01v8 w=12.1 l=0.18 ad=3.51 as=3.51 pd=24.8 ps=24.8 $ same ratio as leg A, so V1 holds in both modes
 XN1B O1 G1 F1B VSS sky130_fd_pr__nfet_01v8_lvt w=24.2 l=0.35 ad=7.02 as=7.02 pd=49.0 ps=49.0 $ three times leg A: 175 uA at tt, 230 uA with leg A
 XF1B F1B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=12.1 l=0.15 ad=3.51 as=3.51 pd=24.8 ps=24.8 $ half of XN1B
-XS1 O1 P1 G1 VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps 81 deg of margin with the plate floating
+XS1 O1 P1 G1 VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps 78 to 84 deg of margin with the plate floating
 XD1 G1 P1_N G1 VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ trimmed with XD3 on the drawn slice (see DUMMY TRIM)
 XK1 O1 PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, holds the output low in power-down
 
@@ -31,7 +31,7 @@ XH2B H2B ENB_N VDD VDD sky130_fd_pr__pfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=
 XP2B O2 G2 H2B VDD sky130_fd_pr__pfet_01v8 w=7.14 l=0.18 ad=2.07 as=2.07 pd=14.9 ps=14.9 $ same ratio as leg A
 XN2B O2 G2 F2B VSS sky130_fd_pr__nfet_01v8_lvt w=14.28 l=0.35 ad=4.14 as=4.14 pd=29.1 ps=29.1 $ three times leg A: 105 uA at tt, 140 uA with leg A
 XF2B F2B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=7.14 l=0.15 ad=2.07 as=2.07 pd=14.9 ps=14.9 $ half of XN2B
-XS2 O2 P2 G2 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.16 V of overdrive at ss_cold, 80 deg of margin at tt
+XS2 O2 P2 G2 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.16 V of overdrive at ss_cold in slow mode, 78 deg of margin at tt
 XD2 G2 P2_N G2 VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.4 of XS2, trimmed on the drawn slice
 XK2 O2 PDN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest, holds the output low in power-down
 

@@ -32,10 +32,11 @@ XNO6 P3L P3X VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 
 XPO6 P3L P3X VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ twice XNO6
 
 * P2D = P2 WITH A SLOW FALL
-* Stage 3 stays closed for about three of its loop constants (0.17 ns at ss_cold) after stage 2 opens, so
-* it takes up the charge that stage 2's release puts on O2. The weak XPD1 charging P2B sets the delay:
-* drawn, P3L falls 0.53 ns after P2 at ss_cold and 0.39 ns at tt. A gate load on P2B doubled it and cost
-* a fifth of the chain gain, because CMPL closes the reference gate only after P3L.
+* Stage 3 stays closed after stage 2 opens, so that it takes up the charge that stage 2's release puts
+* on O2. The weak XPD1 charging P2B sets the delay: drawn, P3L falls 0.39, 0.53 and 0.31 ns after P2 at
+* tt, ss_cold and ff_hot, 3.4, 2.2 and 3.5 of stage 3's closed-loop constants by its auto-zero loop's
+* crossing. A gate load on P2B doubled the delay and cost a fifth of the chain gain, because CMPL
+* closes the reference gate only after P3L.
 XND1 P2B P2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall, P3L rises soon after P2
 XPD1 P2B P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow rise of P2B, the delay
 XND2 P2D P2B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast fall into XNO5 and XPO5

@@ -168,6 +168,12 @@ Local delay for stage 3 cost a fifth of the chain gain
    gate load the weak pfet alone gives 0.53 ns at ss_cold and 0.31 ns at ff_hot, and the chain
    gain is 134 V/V at ss_cold (``signoff sim signoff/slice.toml p3_delay`` and ``chain_gain``).
 
+Wrapper load on a port node
+   The first loads taken from the extraction put D's wire capacitance on XS.D inside
+   ``slice_loaded``. D is a port of the slice, so that name made a new node held only by the
+   capacitor, and every converter deck stopped on a singular matrix ("check node xdut.xs.d",
+   ``sim offset tt``). The capacitor now sits on the wrapper's own D.
+
 Finger widths cut by integer division
    Two pfets of 5 and 16 um came out of the drawing at 4 and 12 um, and LVS reported property
    errors: the layout script divided the netlist's integer widths by the finger count in
