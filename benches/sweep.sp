@@ -4,19 +4,19 @@ sweep: one fast-mode amplifier stage over beta ratio and channel length, into it
 VDD vdd 0 {vdd}
 
 * SIZING
-* Every point draws the same stage current at tt, the 117.6 uA of the cell's own widths, so the
-* m = 1.8, L = 0.35 point is the cell. With --at resize=1 the deck rescales each point's nMOS
-* width to the target and writes the widths to resized.txt in its run folder. Run that at tt
+* Every point draws the same stage current at tt, the 139 uA of stage 2's own widths in fast mode,
+* so the m = 1.87, L = 0.35 point is the cell. With --at resize=1 the deck rescales each point's
+* nMOS width to the target and writes the widths to resized.txt in its run folder. Run that at tt
 * alone, because the other corners must keep the tt widths.
-.param resize=0 target=117.6u
+.param resize=0 target=139u
 .csparam resize={resize}
 .csparam target={target}
 
 * STAGE
-* Legs A and B in the cell's 1:2 split, each with its own header (as wide as its pMOS) and
-* footer (a third of its nMOS), both on. SW is the feedback switch's gate, DUM the dummy's.
-.subckt stage G O SW DUM VDD wnmos=20.4 wpmos=15.3 lnmos=0.35 lpmos=0.25
-.param wna={wnmos/3} wnb={2*wnmos/3} wpa={wpmos/3} wpb={2*wpmos/3} wfa={wnmos/9} wfb={2*wnmos/9}
+* Legs A and B in the cell's 1:3 split, each with its own header (as wide as its pMOS) and
+* footer (half its nMOS), both on. SW is the feedback switch's gate, DUM the dummy's.
+.subckt stage G O SW DUM VDD wnmos=19.04 wpmos=9.52 lnmos=0.35 lpmos=0.18
+.param wna={wnmos/4} wnb={3*wnmos/4} wpa={wpmos/4} wpb={3*wpmos/4} wfa={wnmos/8} wfb={3*wnmos/8}
 XHA HA 0 VDD VDD sky130_fd_pr__pfet_01v8 w={wpa} l=0.15 ad={0.29*wpa} as={0.29*wpa} pd={2*wpa+0.58} ps={2*wpa+0.58}
 XPA O G HA VDD sky130_fd_pr__pfet_01v8 w={wpa} l={lpmos} ad={0.29*wpa} as={0.29*wpa} pd={2*wpa+0.58} ps={2*wpa+0.58}
 XNA O G FA 0 sky130_fd_pr__nfet_01v8_lvt w={wna} l={lnmos} ad={0.29*wna} as={0.29*wna} pd={2*wna+0.58} ps={2*wna+0.58}
@@ -26,13 +26,13 @@ XPB O G HB VDD sky130_fd_pr__pfet_01v8 w={wpb} l={lpmos} ad={0.29*wpb} as={0.29*
 XNB O G FB 0 sky130_fd_pr__nfet_01v8_lvt w={wnb} l={lnmos} ad={0.29*wnb} as={0.29*wnb} pd={2*wnb+0.58} ps={2*wnb+0.58}
 XFB FB VDD 0 0 sky130_fd_pr__nfet_01v8 w={wfb} l=0.15 ad={0.29*wfb} as={0.29*wfb} pd={2*wfb+0.58} ps={2*wfb+0.58}
 XS O SW G 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD G DUM G 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD G DUM G 0 sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 .ends stage
 
 * SWEEP POINT
-* The ratio is m of Fotouhi's eq. (12) with kn/kp = 3.4, which makes the cell's Wp = 0.75 Wn at
-* 0.35/0.25 um read as m = 1.8.
-.subckt point VDD ratio=1.8 lnmos=0.35 lpmos=0.25 wnmos=20.4
+* The ratio is m of Fotouhi's eq. (12) with kn/kp = 3.4, which makes the cell's Wp = 0.5 Wn at
+* 0.35/0.18 um read as m = 1.87.
+.subckt point VDD ratio=1.87 lnmos=0.35 lpmos=0.18 wnmos=19.04
 .param wpmos={3.4*wnmos*lpmos/(lnmos*ratio*ratio)}
 
 * AUTO-ZERO COPY
@@ -42,65 +42,68 @@ XB BG BO VDD 0 VDD stage wnmos={wnmos} wpmos={wpmos} lnmos={lnmos} lpmos={lpmos}
 * Driver, stage under test, next stage and a tail, with every switch open. A 1 MH inductor from
 * each output to its gate holds the stage at its trip point, so it is a short at DC and open in
 * the 1 MHz to 100 GHz sweep. The driver is the source impedance, fed by a current into its gate.
-* The tail carries its own parasitics but no coupling capacitor.
+* Each stage carries the drawn slice's loads on stage 2 (input 21.9 fF, output 24.0 fF, 3.8 fF
+* between them) and a 150 fF coupling capacitor; the tail has no coupling capacitor.
 IAC 0 G0 dc 0 ac 1u
 L0 O0 G0 1e6
 X0 G0 O0 0 VDD VDD stage wnmos={wnmos} wpmos={wpmos} lnmos={lnmos} lpmos={lpmos}
-XC1 G1 O0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-CB0 O0 0 7.5f
-CW0 O0 0 2f
+XC1 G1 O0 sky130_fd_pr__cap_mim_m3_1 w=16.96 l=4.24
+CO0 O0 0 24.0f
 L1 O1 G1 1e6
 X1 G1 O1 0 VDD VDD stage wnmos={wnmos} wpmos={wpmos} lnmos={lnmos} lpmos={lpmos}
-XC2 G2 O1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-CB1 O1 0 7.5f
-CW1 O1 0 2f
+CG1 G1 0 21.9f
+CGO1 G1 O1 3.8f
+XC2 G2 O1 sky130_fd_pr__cap_mim_m3_1 w=16.96 l=4.24
+CO1 O1 0 24.0f
 L2 O2 G2 1e6
 X2 G2 O2 0 VDD VDD stage wnmos={wnmos} wpmos={wpmos} lnmos={lnmos} lpmos={lpmos}
-XC3 G3 O2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-CB2 O2 0 7.5f
-CW2 O2 0 2f
+CG2 G2 0 21.9f
+CGO2 G2 O2 3.8f
+XC3 G3 O2 sky130_fd_pr__cap_mim_m3_1 w=16.96 l=4.24
+CO2 O2 0 24.0f
 L3 O3 G3 1e6
 X3 G3 O3 0 VDD VDD stage wnmos={wnmos} wpmos={wpmos} lnmos={lnmos} lpmos={lpmos}
-CB3 O3 0 7.5f
-CW3 O3 0 2f
+CG3 G3 0 21.9f
+CGO3 G3 O3 3.8f
+CO3 O3 0 24.0f
 .ends point
 
 * POINTS
 * nMOS widths for the target current at tt, from a resize run
-XM08L25 vdd point ratio=0.8 lnmos=0.25 lpmos=0.18 wnmos=5.8
-XM10L25 vdd point ratio=1 lnmos=0.25 lpmos=0.18 wnmos=6.96
-XM12L25 vdd point ratio=1.2 lnmos=0.25 lpmos=0.18 wnmos=8.25
-XM14L25 vdd point ratio=1.4 lnmos=0.25 lpmos=0.18 wnmos=9.67
-XM16L25 vdd point ratio=1.6 lnmos=0.25 lpmos=0.18 wnmos=11.25
-XM18L25 vdd point ratio=1.8 lnmos=0.25 lpmos=0.18 wnmos=13
-XM20L25 vdd point ratio=2 lnmos=0.25 lpmos=0.18 wnmos=14.91
-XM22L25 vdd point ratio=2.2 lnmos=0.25 lpmos=0.18 wnmos=16.96
-XM25L25 vdd point ratio=2.5 lnmos=0.25 lpmos=0.18 wnmos=20.31
-XM30L25 vdd point ratio=3 lnmos=0.25 lpmos=0.18 wnmos=26.61
-XM08L35 vdd point ratio=0.8 lnmos=0.35 lpmos=0.25 wnmos=8.76
-XM10L35 vdd point ratio=1 lnmos=0.35 lpmos=0.25 wnmos=10.62
-XM12L35 vdd point ratio=1.2 lnmos=0.35 lpmos=0.25 wnmos=12.74
-XM14L35 vdd point ratio=1.4 lnmos=0.35 lpmos=0.25 wnmos=15.12
-XM16L35 vdd point ratio=1.6 lnmos=0.35 lpmos=0.25 wnmos=17.66
-XM18L35 vdd point ratio=1.8 lnmos=0.35 lpmos=0.25 wnmos=20.4
-XM20L35 vdd point ratio=2 lnmos=0.35 lpmos=0.25 wnmos=23.39
-XM22L35 vdd point ratio=2.2 lnmos=0.35 lpmos=0.25 wnmos=26.6
-XM25L35 vdd point ratio=2.5 lnmos=0.35 lpmos=0.25 wnmos=31.77
-XM30L35 vdd point ratio=3 lnmos=0.35 lpmos=0.25 wnmos=41.35
-XM08L50 vdd point ratio=0.8 lnmos=0.5 lpmos=0.36 wnmos=13.8
-XM10L50 vdd point ratio=1 lnmos=0.5 lpmos=0.36 wnmos=16.93
-XM12L50 vdd point ratio=1.2 lnmos=0.5 lpmos=0.36 wnmos=20.37
-XM14L50 vdd point ratio=1.4 lnmos=0.5 lpmos=0.36 wnmos=24.2
-XM16L50 vdd point ratio=1.6 lnmos=0.5 lpmos=0.36 wnmos=28.36
-XM18L50 vdd point ratio=1.8 lnmos=0.5 lpmos=0.36 wnmos=32.84
-XM20L50 vdd point ratio=2 lnmos=0.5 lpmos=0.36 wnmos=37.61
-XM22L50 vdd point ratio=2.2 lnmos=0.5 lpmos=0.36 wnmos=42.69
-XM25L50 vdd point ratio=2.5 lnmos=0.5 lpmos=0.36 wnmos=50.85
-XM30L50 vdd point ratio=3 lnmos=0.5 lpmos=0.36 wnmos=65.88
+XM08L25 vdd point ratio=0.8 lnmos=0.25 lpmos=0.18 wnmos=6.26
+XM10L25 vdd point ratio=1 lnmos=0.25 lpmos=0.18 wnmos=7.63
+XM12L25 vdd point ratio=1.2 lnmos=0.25 lpmos=0.18 wnmos=9.16
+XM14L25 vdd point ratio=1.4 lnmos=0.25 lpmos=0.18 wnmos=10.91
+XM16L25 vdd point ratio=1.6 lnmos=0.25 lpmos=0.18 wnmos=12.83
+XM19L25 vdd point ratio=1.87 lnmos=0.25 lpmos=0.18 wnmos=15.69
+XM20L25 vdd point ratio=2 lnmos=0.25 lpmos=0.18 wnmos=17.19
+XM22L25 vdd point ratio=2.2 lnmos=0.25 lpmos=0.18 wnmos=19.62
+XM25L25 vdd point ratio=2.5 lnmos=0.25 lpmos=0.18 wnmos=23.57
+XM30L25 vdd point ratio=3 lnmos=0.25 lpmos=0.18 wnmos=31.01
+XM08L35 vdd point ratio=0.8 lnmos=0.35 lpmos=0.18 wnmos=7.37
+XM10L35 vdd point ratio=1 lnmos=0.35 lpmos=0.18 wnmos=9.05
+XM12L35 vdd point ratio=1.2 lnmos=0.35 lpmos=0.18 wnmos=11
+XM14L35 vdd point ratio=1.4 lnmos=0.35 lpmos=0.18 wnmos=13.18
+XM16L35 vdd point ratio=1.6 lnmos=0.35 lpmos=0.18 wnmos=15.58
+XM19L35 vdd point ratio=1.87 lnmos=0.35 lpmos=0.18 wnmos=19.18
+XM20L35 vdd point ratio=2 lnmos=0.35 lpmos=0.18 wnmos=21.05
+XM22L35 vdd point ratio=2.2 lnmos=0.35 lpmos=0.18 wnmos=24.12
+XM25L35 vdd point ratio=2.5 lnmos=0.35 lpmos=0.18 wnmos=29.14
+XM30L35 vdd point ratio=3 lnmos=0.35 lpmos=0.18 wnmos=38.62
+XM08L50 vdd point ratio=0.8 lnmos=0.5 lpmos=0.18 wnmos=9.41
+XM10L50 vdd point ratio=1 lnmos=0.5 lpmos=0.18 wnmos=11.75
+XM12L50 vdd point ratio=1.2 lnmos=0.5 lpmos=0.18 wnmos=14.38
+XM14L50 vdd point ratio=1.4 lnmos=0.5 lpmos=0.18 wnmos=17.34
+XM16L50 vdd point ratio=1.6 lnmos=0.5 lpmos=0.18 wnmos=20.59
+XM19L50 vdd point ratio=1.87 lnmos=0.5 lpmos=0.18 wnmos=25.45
+XM20L50 vdd point ratio=2 lnmos=0.5 lpmos=0.18 wnmos=28
+XM22L50 vdd point ratio=2.2 lnmos=0.5 lpmos=0.18 wnmos=32.21
+XM25L50 vdd point ratio=2.5 lnmos=0.5 lpmos=0.18 wnmos=39.09
+XM30L50 vdd point ratio=3 lnmos=0.5 lpmos=0.18 wnmos=52.01
 
 .control
 set num_threads=1
-set points = ( m08l25 m10l25 m12l25 m14l25 m16l25 m18l25 m20l25 m22l25 m25l25 m30l25 m08l35 m10l35 m12l35 m14l35 m16l35 m18l35 m20l35 m22l35 m25l35 m30l35 m08l50 m10l50 m12l50 m14l50 m16l50 m18l50 m20l50 m22l50 m25l50 m30l50 )
+set points = ( m08l25 m10l25 m12l25 m14l25 m16l25 m19l25 m20l25 m22l25 m25l25 m30l25 m08l35 m10l35 m12l35 m14l35 m16l35 m19l35 m20l35 m22l35 m25l35 m30l35 m08l50 m10l50 m12l50 m14l50 m16l50 m19l50 m20l50 m22l50 m25l50 m30l50 )
 op
 set dcplot = $curplot
 
@@ -109,7 +112,7 @@ if resize = 1
   foreach point $points
     let wn = @m.x{$point}.xb.xna.msky130_fd_pr__nfet_01v8_lvt[w]
     let current = @m.x{$point}.xb.xna.msky130_fd_pr__nfet_01v8_lvt[id] + @m.x{$point}.xb.xnb.msky130_fd_pr__nfet_01v8_lvt[id]
-    let width = floor(3*wn*1e6*target/current*100 + 0.5)/100
+    let width = floor(4*wn*1e6*target/current*100 + 0.5)/100
     echo $point $&width >> resized.txt
   end
 end

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] codes.tcl]
 
 # OPTIONS
 set options [codes::parse_options $argv {
-    corner "" csv "" choose "" overdrive 0.15 m 1.8 l 0.35 bits 4 range 0.8 swing 1.8 stages 3
+    corner "" csv "" choose "" overdrive 0.15 m 1.87 l 0.35 bits 4 range 0.8 swing 1.8 stages 3
 }]
 set columns {m L V1 A1 Av Td overdrive current}
 
