@@ -45,6 +45,7 @@ if {[dict get $options expect] ne ""} {
 
 # WAKE COUNT PER WINDOW
 set figures {}
+set sequences {}
 set worst 0
 set unsettled_total 0
 set window 0
@@ -134,6 +135,10 @@ foreach release $releases {
         }
     }
 
+    lappend sequences "window $window codes from sample clock [lindex $readings 0 0]:\
+ [join [lmap pair $readings {lindex $pair 1}]]"
+    lappend sequences "window $window strobes at sample clocks:\
+ [join [lmap pair $strobed {lindex $pair 0}]]"
     lappend figures wake_samples_$window $settled steady_code_$window $steady \
             unsettled_strobes_$window $unsettled first_strobe_$window [lindex $strobed 0 0]
     set worst [expr {max($worst, $settled)}]
@@ -142,6 +147,9 @@ foreach release $releases {
 
 # RESULTS
 # Figures go out only when every window could be judged.
+foreach line $sequences {
+    puts $line
+}
 foreach {name value} $figures {
     codes::report $name $value
 }

@@ -76,7 +76,7 @@ test sweep-2.5 {no corner fails} -body {
 # CHOICE OVER THE CORNERS
 
 test sweep-3.1 {the point of least spread is chosen when it comes first} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_a]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_a] -m 1.8] status output
     list $status [figure $output points_kept] [figure $output chosen_m] [figure $output chosen_l_um] \
             [near [figure $output chosen_spread_a1_pct] 20.0] \
             [near [figure $output chosen_spread_td_pct] 50.0] \
@@ -84,25 +84,25 @@ test sweep-3.1 {the point of least spread is chosen when it comes first} -body {
 } -result {0 3 2 0.35 1 1 1}
 
 test sweep-3.2 {the point of least spread is chosen when it comes last} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_b]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_b] -m 1.8] status output
     list $status [figure $output chosen_m] [near [figure $output chosen_spread_a1_pct] 20.0] \
             [near [figure $output chosen_spread_td_pct] 50.0]
 } -result {0 2 1 1}
 
 test sweep-3.3 {the present point is reported beside the choice} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_a]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_a] -m 1.8] status output
     list $status [figure $output present_m] [near [figure $output present_spread_a1_pct] 40.0] \
             [near [figure $output present_spread_td_pct] 66.6667 1e-4] \
             [near [figure $output present_overdrive_min_v] 0.18]
 } -result {0 1.8 1 1 1}
 
 test sweep-3.4 {a point short of switch overdrive at one corner is left out} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_overdrive]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_overdrive] -m 1.8] status output
     list $status [figure $output points_kept] [figure $output chosen_m]
 } -result {0 2 1.8}
 
 test sweep-3.5 {a point short of chain gain at one corner is left out} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_gain]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_gain] -m 1.8] status output
     list $status [figure $output points_kept] [figure $output chosen_m]
 } -result {0 2 1.8}
 
@@ -112,7 +112,7 @@ test sweep-3.6 {of equal costs the larger m wins} -body {
 } -result {0 2.5}
 
 test sweep-3.7 {T_pd follows eq. (3) with t1 = Td/Av} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_a]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_a] -m 1.8] status output
     list $status [near [figure $output chosen_t1_ps_fast] 150.0] \
             [near [figure $output chosen_tpd_ns_fast] 0.9] \
             [near [figure $output chosen_tpd_ns_slow] 1.5] \
@@ -122,34 +122,34 @@ test sweep-3.7 {T_pd follows eq. (3) with t1 = Td/Av} -body {
 } -result {0 1 1 1 5 1 1}
 
 test sweep-3.8 {a larger range lowers A_t and T_pd} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_a] -range 1.6] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_a] -m 1.8 -range 1.6] status output
     list $status [near [figure $output chosen_tpd_ns_fast] [expr {0.15 * pow(108.0, 1.0 / 3)}]]
 } -result {0 1}
 
 # CORNER TABLES THAT MUST FAIL
 
 test sweep-4.1 {a garbled field fails} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_garbled]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_garbled] -m 1.8] status output
     list $status [string match {*'6O' is not a number*} $output] [figure $output chosen_m]
 } -result {1 1 missing}
 
 test sweep-4.2 {corners with different points fail} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_unlike]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_unlike] -m 1.8] status output
     list $status [string match {*does not hold the same points*} $output]
 } -result {1 1}
 
 test sweep-4.3 {a single corner fails} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_single]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_single] -m 1.8] status output
     list $status [string match {*at least two are needed*} $output]
 } -result {1 1}
 
 test sweep-4.4 {no point within the constraints fails} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_none]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_none] -m 1.8] status output
     list $status [string match {*no point keeps*} $output]
 } -result {1 1}
 
 test sweep-4.5 {columns in another order fail} -body {
-    lassign [run sweep.tcl -choose [file join $sweep choose_header]] status output
+    lassign [run sweep.tcl -choose [file join $sweep choose_header] -m 1.8] status output
     list $status [string match {*the header is*} $output]
 } -result {1 1}
 
@@ -159,7 +159,7 @@ test sweep-4.6 {a present point outside the tables fails} -body {
 } -result {1 1}
 
 test sweep-4.7 {a missing folder fails} -body {
-    lassign [run sweep.tcl -choose [file join $sweep no_such_folder]] status output
+    lassign [run sweep.tcl -choose [file join $sweep no_such_folder] -m 1.8] status output
     list $status [string match {*no folder*} $output]
 } -result {1 1}
 

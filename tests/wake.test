@@ -169,4 +169,41 @@ test wake-5.1 {a shorter latency reads from an earlier sample clock} -body {
             [figure $output wake_samples_2] [figure $output steady_code_2] [figure $output first_strobe_2]
 } -result {0 7 7 3 7 1}
 
+
+# CODE SEQUENCES
+proc sequence {output window what} {
+    foreach line [split $output \n] {
+        if {[regexp "^window $window ${what}(.*)\$" $line -> rest]} {
+            return [string trim $rest]
+        }
+    }
+    return missing
+}
+
+test wake-6.1 {each window prints its codes from the latency on, settling where its count says} -body {
+    lassign [run wake.tcl -vdd 1.8 [file join $cases wake_unsettled_a.dat]] status output
+    set result $status
+    foreach window {1 2} {
+        regexp {^from sample clock (\d+): (.*)$} [sequence $output $window codes] -> first codes
+        set steady [figure $output steady_code_$window]
+        set settled [expr {$first + [llength $codes]}]
+        for {set index [llength $codes]} {$index > 0 && [lindex $codes $index-1] == $steady} {incr index -1} {
+            set settled [expr {$first + $index - 1}]
+        }
+        lappend result $first [expr {$settled == [figure $output wake_samples_$window]}]
+    }
+    set result
+} -result {0 4 1 4 1}
+
+test wake-6.2 {each window prints the sample clocks of its strobes, the first as its figure} -body {
+    lassign [run wake.tcl -vdd 1.8 [file join $cases wake_early.dat]] status output
+    list $status [lindex [sequence $output 1 "strobes at sample clocks:"] 0] [figure $output first_strobe_1] \
+            [lindex [sequence $output 2 "strobes at sample clocks:"] 0] [figure $output first_strobe_2]
+} -result {0 7 7 6 6}
+
+test wake-6.3 {a window that cannot be judged prints no sequence} -body {
+    lassign [run wake.tcl -vdd 1.8 [file join $cases wake_few.dat]] status output
+    list $status [sequence $output 1 codes]
+} -result {1 missing}
+
 cleanupTests
