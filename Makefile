@@ -6,7 +6,7 @@ MODE    ?= fast
 CORNERS := tt ss_cold ff_hot
 BUILD   := build
 
-.PHONY: all rtl typ corners kickback mc sweep draw layout layout-check test test-scripts test-rtl signoff clean
+.PHONY: all rtl typ corners kickback mc sweep draw layout layout-check datasheet test test-scripts test-rtl signoff clean
 
 all: rtl
 
@@ -79,6 +79,16 @@ layout-check: draw
 
 layout: layout-check
 	$(SIGNOFF) sim benches/drawn.toml ramp_fast --corner tt --out $(BUILD)/drawn
+
+# DATASHEET
+# Written from the last whole sign-off run in build/signoff (make test) and the records in doc/;
+# RUN names that run in the datasheet.
+RUN ?= the last sign-off run in build/signoff
+datasheet:
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) noise --corner $$corner --out $(BUILD)/noise_$$corner || exit 1; \
+	done
+	tclsh scripts/datasheet.tcl -run $(BUILD)/signoff -noise $(BUILD) -out doc -label "$(RUN)"
 
 # TESTS
 test-scripts:

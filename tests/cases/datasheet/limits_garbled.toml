@@ -1,0 +1,3 @@
+[[spec]]
+name = "a"
+max 3

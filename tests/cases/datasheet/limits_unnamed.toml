@@ -1,0 +1,3 @@
+[[spec]]
+figure = "x.y"
+max = 3
