@@ -40,14 +40,24 @@ module citrine_ctrl (
   logic [1:0] upcoming;
   logic       starts_s0, starts_s1;
 
-  assign upcoming  = slot + 2'd1;
-  assign starts_s0 = !asleep && upcoming == 2'd0;
-  assign starts_s1 = !asleep && upcoming == 2'd1;
+  assign upcoming = slot + 2'd1;
 
   always_ff @(posedge CLK or negedge clear_n)
     if (!clear_n)    slot <= 2'd3;
     else if (asleep) slot <= 2'd3;
     else             slot <= upcoming;
+
+  // The slot starts are decoded one edge ahead into flops, because each
+  // enables some 25 flops and the decode did not fit the period at the slow
+  // corner. The slot after this edge is s3 while down or when s2 starts.
+  always_ff @(posedge CLK or negedge clear_n)
+    if (!clear_n) begin
+      starts_s0 <= 1'b0;
+      starts_s1 <= 1'b0;
+    end else begin
+      starts_s0 <= !release_sync[0] && (asleep || upcoming == 2'd3);
+      starts_s1 <= starts_s0;
+    end
 
   // PHASES
 
@@ -92,28 +102,36 @@ module citrine_ctrl (
 
   // CAPTURE PIPELINE
 
+  // D is taken at s1, as LAT falls: the latches hold their decisions until
+  // they reset, and at ss_cold D settles only about 0.55 ns before s0.
   // Each stage carries a flag that its code comes from a conversion that
-  // ran whole after wake. LAT is high at an s0 edge only in that case.
+  // ran whole after wake. LAT is high at an s1 edge only in that case.
+  // The codes need no reset, because their flags have one, so they map to
+  // the kit's enable flops.
   logic [15:1] captured, held;
   logic [3:0]  binary;
   logic        captured_ok, held_ok, binary_ok;
   logic [3:0]  ones;
 
+  always_ff @(posedge CLK) begin
+    if (starts_s1) captured <= D;
+    if (starts_s0) begin
+      held   <= captured;
+      binary <= ones;
+    end
+  end
+
   always_ff @(posedge CLK or negedge clear_n)
     if (!clear_n) begin
-      captured    <= '0;
-      held        <= '0;
-      binary      <= '0;
       captured_ok <= 1'b0;
       held_ok     <= 1'b0;
       binary_ok   <= 1'b0;
-    end else if (starts_s0) begin
-      captured    <= D;
-      held        <= captured;
-      binary      <= ones;
-      captured_ok <= LAT;
-      held_ok     <= captured_ok;
-      binary_ok   <= held_ok;
+    end else begin
+      if (starts_s1) captured_ok <= LAT;
+      if (starts_s0) begin
+        held_ok   <= captured_ok;
+        binary_ok <= held_ok;
+      end
     end
 
   // BUBBLE CORRECTION AND ENCODER

@@ -140,7 +140,8 @@ module citrine_ctrl_tb;
 
     #300 D = pattern;
     if (late_bit != 0) begin
-      @(posedge CLK);
+      // The controller takes D at the second edge after LAT rises (s1)
+      repeat (2) @(posedge CLK);
       #20 D[late_bit] = !D[late_bit];
     end
   end
