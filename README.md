@@ -48,7 +48,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`), run with the first switch (6.9 Ohm) and a 3 to 6 Ohm window |
 | model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
 
-The figures above for the ramps, offset, wake, power, az_stability, ladder and controller rows come from the clean-clone CI of the commit that widened the latch for the controller's capture (`.ci/run`, empty HOME, 8 cores, nothing else on the machine), with the amplifier sized for the drawn loads and the slice loaded as extracted. It took 34.7 minutes of wall time and 226 CPU minutes: 17.1 to 18.5 CPU minutes on each fast ramp, 24.4 to 24.7 on each slow ramp, 9.4 to 10.1 on each wake run and 10.9 on the power run. In the fast ramps transition 1 sits 9.3 mV (tt) and 10.5 mV (ff_hot) above its ideal point (0.55 V), about one step of the ramp, while transitions 2 to 15 lie within 0.9 mV of theirs and every transition at ss_cold within 1.1 mV; the ramp reaches transition 1 in its third conversion after the lead-in, and the cause is not measured yet. Rows marked "earlier netlists" ran before the latch, the local gates and the gate driver grew for the drawn slice, and have not been rerun.
+The figures above for the ramps, offset, wake, power, az_stability, ladder and controller rows come from the clean-clone CI of the commit that widened the latch for the controller's capture (`.ci/run`, empty HOME, 8 cores, nothing else on the machine), with the amplifier sized for the drawn loads and the slice loaded as extracted. It took 34.7 minutes of wall time and 226 CPU minutes: 17.1 to 18.5 CPU minutes on each fast ramp, 24.4 to 24.7 on each slow ramp, 9.4 to 10.1 on each wake run and 10.9 on the power run. In the fast ramps transition 1 reads 9.3 mV (tt) and 10.5 mV (ff_hot) above its ideal point (0.55 V), while transitions 2 to 15 lie within 0.9 mV of theirs and every transition at ss_cold within 1.1 mV. The ramp reaches transition 1 in its third conversion after the lead-in, but the lead-in is not the cause: a fast ramp at tt in 2.5 mV steps puts transition 1 between 0.5525 and 0.555 V (+2.5 to +5 mV) with a lead-in of 6 conversions and of 14 alike (`benches/ramp_fast_fine.sp` with its step and lead-in changed, run once at tt outside CI and not committed), so most of the 9.3 mV is the 10 mV step of CI's ramp, which a bound can only read as worse. Rows marked "earlier netlists" ran before the latch, the local gates and the gate driver grew for the drawn slice, and have not been rerun.
 
 ### Near-Nyquist tone
 
@@ -69,7 +69,20 @@ The kickback runs above use the present netlists, on the schematic with the draw
 
 ### Amplifier sizing
 
-The sweep below ran on the earlier stage (pfet 0.25 um, Wp = 0.75 Wn, C2 and C3 50 fF) and has not been rerun. The present stage (pfet 0.18 um, Wp = 0.5 Wn, leg B three times leg A, C2 and C3 150 fF) was chosen by chain-gain runs with the drawn loads, as the design failures describe. `make sweep` runs one amplifier stage with its real load (the next stage's 50 fF MIM and gate) at constant current over m = 0.8 to 3 and L = 0.25, 0.35 and 0.5 um at every corner. At L = 0.35 um every m from 1.2 to 2.5 scores within 5 % on the spread of A1 and Td over the corners, so the sweep gave no reason to move the m = 1.8 of that stage. L = 0.25 um loses the feedback switch's 0.15 V of overdrive at ss_cold, and L = 0.5 um keeps too little chain gain at ff_hot for m of 1.6 and more. For that stage it gave V1 of 0.648, 0.606 and 0.697 V, A1 of 51, 54 and 40, and a switch overdrive of 0.31, 0.19 and 0.44 V at tt, ss_cold and ff_hot (schematic, `make sweep`). Against the paper's T_pd(N) the optimum is N = 5, and N = 3 is 12 % slower, on the broad minimum.
+`make sweep` runs one amplifier stage of the present design (pfet 0.18 um, leg B three times leg A, half-width footers, 150 fF coupling MIM and the drawn loads of 21.9 fF at the gate, 24.0 fF at the output and 3.8 fF between them) at the cell's stage current of 139 uA over m = 0.8 to 3 and L = 0.25, 0.35 and 0.5 um at every corner, and writes `doc/sweep/CORNER.csv` (schematic). The point of least spread of A1 and Td over the corners that keeps the feedback switch's 0.15 V of overdrive and the chain's gain is m = 3, L = 0.5 um (A1 spread 31 %, Td spread 144 %). The cell keeps m = 1.87, L = 0.35 um (53 % and 158 %), because the least-spread point has t1 = Td/Av of 596, 1219 and 390 ps at tt, ss_cold and ff_hot against 292, 653 and 187 ps, and a chain twice as slow does not take 2.5 mV to the latch within the fast slot. At the present point T_pd(3) of eq. (3) of "Optimization of Chopper Amplifiers for Speed and Gain" (Section II) is 1.75, 3.92 and 1.12 ns; the optimum N is 5 at every corner, and N = 3 is about 12 % slower, on the broad minimum.
+
+### Noise
+
+`benches/noise.sp` estimates one slice's input-referred noise (`signoff sim signoff/citrine.toml noise --corner C`, schematic). ngspice has no periodic noise analysis and its devices are silent in transient, so the bench freezes the slice in three states of the conversion and runs `.noise` in each, every state with its own tap impedance. These are estimates, not rows.
+
+| term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| amplifying chain, 200 MHz of bandwidth (spot density) | 97 uV (6.9 nV/rtHz) | 120 uV (8.5 nV/rtHz) | 101 uV (7.2 nV/rtHz) |
+| stage 1 release (226, 200 and 255 uV held on its gate, over a tap-to-gate coupling of 0.146, 0.148 and 0.163 at 10 MHz) | 1553 uV | 1353 uV | 1565 uV |
+| sampling | 229 uV | 202 uV | 257 uV |
+| total, rms | 1573 uV | 1374 uV | 1590 uV |
+
+The noise that stage 1's gate holds when its feedback switch opens dominates, because it reaches the input divided by the small coupling from the tap to that gate. The total, about 1.6 mV rms, is 0.03 LSB.
 
 ### Drawn slice
 
