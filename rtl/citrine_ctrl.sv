@@ -22,30 +22,29 @@ module citrine_ctrl (
 
   // PD and RST_N reach every flop through its asynchronous pin, so the
   // power-down state needs no CLK edge. Only the release is synchronised.
+  // Every flop clears to 0, because the kit's flops with an asynchronous set
+  // take about 0.5 ns longer from CLK to Q at the slow corner.
   logic clear_n;
   assign clear_n = RST_N & ~PD;
 
-  logic [1:0] release_sync;  // 1 = hold in power-down
+  logic [1:0] awake_sync;  // 0 = hold in power-down
   logic       asleep;
 
   always_ff @(posedge CLK or negedge clear_n)
-    if (!clear_n) release_sync <= 2'b11;
-    else          release_sync <= {release_sync[0], 1'b0};
+    if (!clear_n) awake_sync <= 2'b00;
+    else          awake_sync <= {awake_sync[0], 1'b1};
 
-  assign asleep = release_sync[1];
+  assign asleep = !awake_sync[1];
 
   // SLOT COUNTER
 
-  logic [1:0] slot;  // slot in progress, s3 while down
-  logic [1:0] upcoming;
+  logic [1:0] upcoming;  // slot that the next edge starts, s0 while down
   logic       starts_s0, starts_s1;
 
-  assign upcoming = slot + 2'd1;
-
   always_ff @(posedge CLK or negedge clear_n)
-    if (!clear_n)    slot <= 2'd3;
-    else if (asleep) slot <= 2'd3;
-    else             slot <= upcoming;
+    if (!clear_n)    upcoming <= 2'd0;
+    else if (asleep) upcoming <= 2'd0;
+    else             upcoming <= upcoming + 2'd1;
 
   // The slot starts are decoded one edge ahead into flops, because each
   // enables some 25 flops and the decode did not fit the period at the slow
@@ -55,7 +54,7 @@ module citrine_ctrl (
       starts_s0 <= 1'b0;
       starts_s1 <= 1'b0;
     end else begin
-      starts_s0 <= !release_sync[0] && (asleep || upcoming == 2'd3);
+      starts_s0 <= awake_sync[0] && (asleep || upcoming == 2'd3);
       starts_s1 <= starts_s0;
     end
 
@@ -63,42 +62,59 @@ module citrine_ctrl (
 
   // LAT stays low in the first s0 after wake because the latch has
   // nothing to regenerate until the first conversion reaches s3.
+  // LAT and PDN drive their ports alone, as those have no time to spare at
+  // the slow corner, and the logic reads a copy of each.
+  logic lat_copy, pdn_copy;
+
   always_ff @(posedge CLK or negedge clear_n)
     if (!clear_n) begin
-      TRK  <= 1'b0;
-      CMP  <= 1'b0;
-      LAT  <= 1'b0;
-      PDN  <= 1'b0;
-      LEGB <= 1'b0;
+      TRK      <= 1'b0;
+      CMP      <= 1'b0;
+      LAT      <= 1'b0;
+      lat_copy <= 1'b0;
+      PDN      <= 1'b0;
+      pdn_copy <= 1'b0;
+      LEGB     <= 1'b0;
     end else if (asleep) begin
-      TRK  <= 1'b0;
-      CMP  <= 1'b0;
-      LAT  <= 1'b0;
-      PDN  <= 1'b0;
-      LEGB <= 1'b0;
+      TRK      <= 1'b0;
+      CMP      <= 1'b0;
+      LAT      <= 1'b0;
+      lat_copy <= 1'b0;
+      PDN      <= 1'b0;
+      pdn_copy <= 1'b0;
+      LEGB     <= 1'b0;
     end else begin
-      TRK <= upcoming == 2'd0;
-      CMP <= upcoming[1];
-      LAT <= upcoming == 2'd3 || (upcoming == 2'd0 && LAT);
-      PDN <= 1'b1;
-      if (!PDN) LEGB <= FAST;
+      TRK      <= upcoming == 2'd0;
+      CMP      <= upcoming[1];
+      LAT      <= upcoming == 2'd3 || (upcoming == 2'd0 && lat_copy);
+      lat_copy <= upcoming == 2'd3 || (upcoming == 2'd0 && lat_copy);
+      PDN      <= 1'b1;
+      pdn_copy <= 1'b1;
+      if (!pdn_copy) LEGB <= FAST;
     end
 
-  // Feedback switches are closed in power-down
+  // The feedback switches are closed in power-down. Their flops hold the
+  // open state, so that they clear to 0 like the rest.
+  logic p1_open, p2_open, p3_open;
+
   always_ff @(posedge CLK or negedge clear_n)
     if (!clear_n) begin
-      P1 <= 1'b1;
-      P2 <= 1'b1;
-      P3 <= 1'b1;
+      p1_open <= 1'b0;
+      p2_open <= 1'b0;
+      p3_open <= 1'b0;
     end else if (asleep) begin
-      P1 <= 1'b1;
-      P2 <= 1'b1;
-      P3 <= 1'b1;
+      p1_open <= 1'b0;
+      p2_open <= 1'b0;
+      p3_open <= 1'b0;
     end else begin
-      P1 <= upcoming == 2'd0;
-      P2 <= !upcoming[1];
-      P3 <= !upcoming[1];
+      p1_open <= upcoming != 2'd0;
+      p2_open <= upcoming[1];
+      p3_open <= upcoming[1];
     end
+
+  assign P1 = !p1_open;
+  assign P2 = !p2_open;
+  assign P3 = !p3_open;
 
   // CAPTURE PIPELINE
 
@@ -127,7 +143,7 @@ module citrine_ctrl (
       held_ok     <= 1'b0;
       binary_ok   <= 1'b0;
     end else begin
-      if (starts_s1) captured_ok <= LAT;
+      if (starts_s1) captured_ok <= lat_copy;
       if (starts_s0) begin
         held_ok   <= captured_ok;
         binary_ok <= held_ok;
