@@ -6,7 +6,7 @@ MODE    ?= fast
 CORNERS := tt ss_cold ff_hot
 BUILD   := build
 
-.PHONY: all rtl typ corners kickback mc sweep draw layout layout-check datasheet test test-scripts test-rtl signoff clean
+.PHONY: all rtl flow typ corners kickback mc sweep draw layout layout-check datasheet test test-scripts test-rtl signoff clean
 
 all: rtl
 
@@ -16,6 +16,11 @@ rtl: $(BUILD)/rtl/citrine_ctrl.vvp
 $(BUILD)/rtl/citrine_ctrl.vvp: rtl/citrine_ctrl.sv rtl/citrine_ctrl_cosim.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ -s citrine_ctrl_cosim rtl/citrine_ctrl_cosim.sv rtl/citrine_ctrl.sv
+
+# CONTROLLER FLOW
+# The stock OpenROAD flow works in build/orfs.
+flow:
+	sh flow/run.sh
 
 # TRANSISTOR RUNS
 # The ramps run at 0.05 LSB a conversion here, against 0.2 LSB in CI. Every bench runs even when
