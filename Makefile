@@ -90,6 +90,16 @@ datasheet:
 	done
 	tclsh scripts/datasheet.tcl -run $(BUILD)/signoff -noise $(BUILD) -out doc -label "$(RUN)"
 
+# CONTROLLER LOGIC
+# The self-checking bench around the model and the reset test, in Icarus
+.PHONY: logic
+LOGIC_LOG := $(BUILD)/logic/spec/logic/tt/command.log
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --out $(BUILD)/logic
+	grep -qx 'failures = 0' $(LOGIC_LOG)
+	grep -qx 'reset_unknown_outputs = 0' $(LOGIC_LOG)
+
 # TESTS
 test-scripts:
 	tclsh tests/all.tcl

@@ -3,3 +3,5 @@
 Every `*.dat` file in this folder and in the `margin_*` folders is generated: `make_cases.tcl` wrote them (`tclsh tests/cases/make_cases.tcl` remakes them all). They are synthetic signals in the format that ngspice's `wrdata` writes, a header line of names and then numbers, so they carry no comment line of their own. It also writes the `netcap_*.spice` netlists, flat capacitance-only netlists in the form that `signoff extract` writes. `helpers.tcl` holds the procedures the tests share.
 
 The `datasheet/` folder holds short records written by hand in the forms that a sign-off run leaves: `values.csv`, a limits file, ramp and wake logs and a sweep table, with garbled copies that must fail.
+
+`logic_params.txt` is written by hand: a parameter file for the real-number model with tap errors of a few mV, trip offsets that differ between the modes, tracking and decision delays and a 4.6 ns wake constant, which the logic bench reads.
