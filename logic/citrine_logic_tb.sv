@@ -139,8 +139,9 @@ module citrine_logic_tb;
   endfunction
 
   // A slice counts when its sample lies above its threshold and its decision
-  // reaches D before the capture a period after LAT rose. Near is set when a
-  // threshold lies within 0.1 mV of the sample, where rounding may decide.
+  // reaches D before the capture at s1, two periods after LAT rose. Near is
+  // set when a threshold lies within 0.1 mV of the sample, where rounding may
+  // decide.
   task automatic code_at(input real level, input bit fast_mode, input realtime at, output int code, output bit near);
     real threshold;
     code = 0;
@@ -148,7 +149,7 @@ module citrine_logic_tb;
     for (int k = 1; k <= 15; k++) begin
       threshold = threshold_at(k, fast_mode, at);
       if (level - threshold < 1e-4 && threshold - level < 1e-4) near = 1'b1;
-      if (level > threshold && decision_ps(level - threshold, fast_mode) < period) code++;
+      if (level > threshold && decision_ps(level - threshold, fast_mode) < 2 * period) code++;
     end
   endtask
 
@@ -196,7 +197,7 @@ module citrine_logic_tb;
   // STIMULUS QUEUE
   // One entry a conversion, taken at its s0. A late step moves VIN 50 ps ahead
   // of the sampling instant, inside the plate's tracking lag.
-  localparam int CLEAN = 0, BUBBLE = 1, UNKNOWN = 2, LATE = 3;
+  localparam int CLEAN = 0, BUBBLE = 1, UNKNOWN = 2, LATE = 3, IN_TIME = 4;
   localparam realtime STEP_LEAD = 50;
 
   real stimulus_level[$];
@@ -223,10 +224,13 @@ module citrine_logic_tb;
   end
 
   // D DISTURBANCES
-  // The model's D net is forced from a tenth of a period before the capture
-  // edge to a tenth after it. An unknown bit is given a random level there,
-  // as the two flops ahead of the encoder resolve it in silicon; Icarus would
-  // carry an X through to CODE. A late bit is held low across the capture.
+  // The capture edge is s1, two periods after LAT rose. The model's D net is
+  // forced from a tenth of a period before that edge to a tenth after it. An
+  // unknown bit is given a random level there, as the two flops ahead of the
+  // encoder resolve it in silicon; Icarus would carry an X through to CODE. A
+  // late bit is held low across the capture. A bit that arrives in time is
+  // held low from just after LAT rises until the tenth before the capture,
+  // through the s0 edge, and must still count.
   logic [15:1] forced_d;
   int          disturb_kind;
   int          disturb_position;
@@ -234,16 +238,25 @@ module citrine_logic_tb;
   event        disturb_now;
 
   always @(disturb_now) begin
-    #(0.9 * period);
-    forced_d = dut.decisions;
-    case (disturb_kind)
-      BUBBLE:  forced_d[disturb_position] = !forced_d[disturb_position];
-      UNKNOWN: forced_d[disturb_position] = disturb_value;
-      default: forced_d[disturb_position] = 1'b0;
-    endcase
-    force dut.decisions = forced_d;
-    #(0.2 * period);
-    release dut.decisions;
+    if (disturb_kind == IN_TIME) begin
+      #1;
+      forced_d                   = dut.decisions;
+      forced_d[disturb_position] = 1'b0;
+      force dut.decisions = forced_d;
+      #(1.9 * period - 1);
+      release dut.decisions;
+    end else begin
+      #(1.9 * period);
+      forced_d = dut.decisions;
+      case (disturb_kind)
+        BUBBLE:  forced_d[disturb_position] = !forced_d[disturb_position];
+        UNKNOWN: forced_d[disturb_position] = disturb_value;
+        default: forced_d[disturb_position] = 1'b0;
+      endcase
+      force dut.decisions = forced_d;
+      #(0.2 * period);
+      release dut.decisions;
+    end
   end
 
   // SCOREBOARD
@@ -302,10 +315,15 @@ module citrine_logic_tb;
     about = "";
     if (conversion_kind != CLEAN) begin
       clean_bit = conversion_position <= code;
-      new_bit   = conversion_kind == BUBBLE ? !clean_bit : conversion_kind == UNKNOWN ? conversion_value : 1'b0;
-      about     = $sformatf(", D%0d %0s %b", conversion_position,
-                            conversion_kind == BUBBLE ? "flipped to" : conversion_kind == UNKNOWN ? "unknown, taken as" : "late, taken as",
-                            new_bit);
+      case (conversion_kind)
+        BUBBLE:  new_bit = !clean_bit;
+        UNKNOWN: new_bit = conversion_value;
+        IN_TIME: new_bit = clean_bit;
+        default: new_bit = 1'b0;
+      endcase
+      about = $sformatf(", D%0d %0s %b", conversion_position,
+                        conversion_kind == BUBBLE ? "flipped to" : conversion_kind == UNKNOWN ? "unknown, taken as" :
+                        conversion_kind == IN_TIME ? "set after s0, taken as" : "late, taken as", new_bit);
       if (new_bit != clean_bit) code = flipped_code(code, conversion_position);
       disturb_kind     = conversion_kind;
       disturb_position = conversion_position;
@@ -492,6 +510,7 @@ module citrine_logic_tb;
     end
 
     for (code = 1; code <= 15; code++) add(middle_of(code, fast_mode), 1'b0, LATE, code);
+    for (code = 1; code <= 15; code++) add(middle_of(code, fast_mode), 1'b0, IN_TIME, code);
     run_stimuli();
     power_down();
   endtask
