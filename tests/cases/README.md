@@ -5,3 +5,5 @@ Every `*.dat` file in this folder and in the `margin_*` folders is generated: `m
 The `datasheet/` folder holds short records written by hand in the forms that a sign-off run leaves: `values.csv`, a limits file, ramp and wake logs and a sweep table, with garbled copies that must fail.
 
 The `flow/` folder holds reports written by hand in the forms that `flow/report.tcl` and the detailed router leave: a slack table for each corner and check, the two power tables, the cell usage, the core size and an empty route report, with variants that name two path groups in both orders, two route violations, and garbled or cut copies that must fail.
+
+`logic_params.txt` is written by hand: a parameter file for the real-number model with tap errors of a few mV, trip offsets that differ between the modes, tracking and decision delays and a 4.6 ns wake constant, which the logic bench reads.
