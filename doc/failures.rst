@@ -309,3 +309,27 @@ VALID strobed codes before the taps had settled
 Controller deck at a 10 ps step
    At a 10 ps step the controller deck printed "incomplete or empty netlist" and 174 false phase
    errors. The cause was not found; the deck runs at a 50 ps step, where the check is right.
+
+Capture at s0 did not fit the slow corner
+   Taken at s0, one period after LAT rises, D reaches the controller about 2.0 ns after the clock
+   at ss_cold, because the latch crosses 1.32 ns after LAT reaches the slice. The kit's enable flop
+   (``sky130_fd_sc_hd__edfxtp_1``) needs 0.67 ns of setup at ss_n40C_1v60, so even an unbuffered
+   input misses the 2.5 ns period. Timed one period after launch on the routed controller (the
+   flow's constraints without the two D multicycle lines), D misses by 0.77 ns at the slow corner,
+   0.42 ns of it in the input buffer. That was a timing run on the s1 layout, not a run of the s0
+   RTL. The latches hold D until LAT falls after s1, so the controller now takes D at s1, two
+   periods after LAT rises, with 1.73 ns of setup slack (``make flow``). The wake bench still
+   counts 5 and 6 sample clocks at tt and ss_cold with the change (``sim wake C``).
+
+Controller too slow at the slow Liberty corner
+   The first routed run of the s1 controller missed setup at ss_n40C_1v60 by 8.63 ns. The encoder
+   had one period for a chain of full adders of 1.2 to 1.4 ns each, P1 to P3 came from set flops
+   1.31 to 1.51 ns after the clock against a 0.9 ns budget, and the slot paths from set flops
+   missed by about 0.5 ns. The encoder now has the four periods between two s0 edges as a
+   multicycle path and its adders are mapped as gates, every flop clears to 0 with P1 to P3 through
+   an inverter, LAT and PDN drive only their ports while the logic reads copies, and the eight
+   flops that drive phase ports take the clock one tree level early. The slow corner now has
+   0.064 ns of setup slack. The benches still give each phase a single flop's clock-to-output
+   delay (``benches/controller.spice``), while in the routed design P1 to P3 arrive 0.09 to 0.10 ns
+   after the other phases at the slow corner; the converter benches have not been rerun with that
+   skew.
