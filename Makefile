@@ -6,7 +6,7 @@ MODE    ?= fast
 CORNERS := tt ss_cold ff_hot
 BUILD   := build
 
-.PHONY: all rtl flow typ corners kickback mc sweep draw layout layout-check datasheet test test-scripts test-rtl signoff clean
+.PHONY: all rtl flow ctrl-netlist power typ corners kickback mc sweep draw layout layout-check datasheet test test-scripts test-rtl signoff clean
 
 all: rtl
 
@@ -21,6 +21,40 @@ $(BUILD)/rtl/citrine_ctrl.vvp: rtl/citrine_ctrl.sv rtl/citrine_ctrl_cosim.sv
 # The stock OpenROAD flow works in build/orfs.
 flow:
 	sh flow/run.sh
+
+# CONTROLLER NETLIST
+# Yosys maps the controller onto the kit's cells at tt, and scripts/ctrl_spice.tcl writes it as one
+# subcircuit of kit cells for the power bench. The cell choices follow the stock flow's sky130hd
+# platform: no lpflow or probe cells, conb_1 for constants and buf_4 where two ports share a net.
+KIT_HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CTRL_LIB     := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_PORTS   := CLK RST_N PD FAST D TRK CMP P1 P2 P3 LAT LEGB PDN CODE VALID
+CTRL_NETLIST := $(BUILD)/ctrl/citrine_ctrl.spice
+CTRL_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
+CTRL_SYNTH   := read_liberty -lib $(CTRL_LIB); \
+	read_slang rtl/citrine_ctrl.sv; \
+	synth -top citrine_ctrl; \
+	dfflibmap -liberty $(CTRL_LIB) $(CTRL_DONT_USE); \
+	abc -liberty $(CTRL_LIB) $(CTRL_DONT_USE); \
+	hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	flatten; \
+	clean -purge; \
+	insbuf -buf sky130_fd_sc_hd__buf_4 A X; \
+	clean -purge; \
+	check -assert; \
+	tee -q -o $(BUILD)/ctrl/cells.txt stat -liberty $(CTRL_LIB); \
+	write_verilog -noattr $(BUILD)/ctrl/citrine_ctrl.v
+
+ctrl-netlist: $(CTRL_NETLIST)
+
+# abc hangs where TERM is unset and TMPDIR is long
+$(BUILD)/ctrl/citrine_ctrl.v: rtl/citrine_ctrl.sv Makefile
+	mkdir -p $(BUILD)/ctrl
+	TMPDIR=/tmp yosys -q -l $(BUILD)/ctrl/synth.log -p '$(CTRL_SYNTH)'
+
+$(CTRL_NETLIST): $(BUILD)/ctrl/citrine_ctrl.v scripts/ctrl_spice.tcl
+	tclsh scripts/ctrl_spice.tcl -cells $(KIT_HD)/spice/sky130_fd_sc_hd.spice -ports '$(CTRL_PORTS)' \
+	    -out $@ $(BUILD)/ctrl/citrine_ctrl.v
 
 # TRANSISTOR RUNS
 # The ramps run at 0.05 LSB a conversion here, against 0.2 LSB in CI. Every bench runs even when
@@ -95,15 +129,27 @@ datasheet:
 	done
 	tclsh scripts/datasheet.tcl -run $(BUILD)/signoff -noise $(BUILD) -out doc -label "$(RUN)"
 
+# POWER
+# The whole converter at tt with the controller's netlist in kit cells (benches/power.sp)
+power: $(CTRL_NETLIST)
+	$(SIGNOFF) sim $(CONFIG) power --corner tt --out $(BUILD)/power_tt
+
 # CONTROLLER LOGIC
 # The self-checking bench around the model and the reset test, in Icarus
-.PHONY: logic
+.PHONY: logic logic-netlist
 LOGIC_LOG := $(BUILD)/logic/spec/logic/tt/command.log
 
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic --out $(BUILD)/logic
 	grep -qx 'failures = 0' $(LOGIC_LOG)
 	grep -qx 'reset_unknown_outputs = 0' $(LOGIC_LOG)
+
+# The same benches on the synthesised netlist, which the power bench simulates
+logic-netlist: $(CTRL_NETLIST)
+	sh logic/run.sh netlist > $(BUILD)/ctrl/logic.log
+	cat $(BUILD)/ctrl/logic.log
+	grep -qx 'failures = 0' $(BUILD)/ctrl/logic.log
+	grep -qx 'reset_unknown_outputs = 0' $(BUILD)/ctrl/logic.log
 
 # TESTS
 test-scripts:
@@ -112,7 +158,7 @@ test-scripts:
 test-rtl:
 	sh tests/rtl/run.sh
 
-signoff: rtl layout-check
+signoff: rtl $(CTRL_NETLIST) layout-check
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	status=0; \
@@ -120,7 +166,7 @@ signoff: rtl layout-check
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
-test: test-scripts test-rtl signoff
+test: test-scripts test-rtl logic-netlist signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -1,13 +1,30 @@
 #!/bin/sh
 set -eu
 cd "$(dirname "$0")/.."
-out=${SIGNOFF_DIR:-build/rtl/logic}
+sources="model/citrine_adc.sv model/citrine_front.sv"
+defines=
+case "${1:-rtl}" in
+  rtl)
+    out=${SIGNOFF_DIR:-build/rtl/logic}
+    sources="$sources rtl/citrine_ctrl.sv"
+    ;;
+  netlist)
+    # The synthesised controller with the kit's functional cell models at zero delay
+    out=${SIGNOFF_DIR:-build/ctrl/logic}
+    models=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+    sources="$sources build/ctrl/citrine_ctrl.v $models/primitives.v $models/sky130_fd_sc_hd.v"
+    defines="-DFUNCTIONAL -DUNIT_DELAY="
+    ;;
+  *)
+    echo "usage: logic/run.sh [rtl|netlist]" >&2
+    exit 1
+    ;;
+esac
 mkdir -p "$out"
-sources="model/citrine_adc.sv model/citrine_front.sv rtl/citrine_ctrl.sv"
 
 # BUILD
-iverilog -g2012 -o "$out/citrine_logic_tb.vvp" -s citrine_logic_tb logic/citrine_logic_tb.sv $sources
-iverilog -g2012 -o "$out/citrine_reset_tb.vvp" -s citrine_reset_tb logic/citrine_reset_tb.sv $sources
+iverilog -g2012 $defines -o "$out/citrine_logic_tb.vvp" -s citrine_logic_tb logic/citrine_logic_tb.sv $sources
+iverilog -g2012 $defines -o "$out/citrine_reset_tb.vvp" -s citrine_reset_tb logic/citrine_reset_tb.sv $sources
 
 # LOGIC BENCH
 # Ideal model, then the non-ideal parameters. A run that stops before its

@@ -7,3 +7,5 @@ The `datasheet/` folder holds short records written by hand in the forms that a 
 The `flow/` folder holds reports written by hand in the forms that `flow/report.tcl` and the detailed router leave: a slack table for each corner and check, the two power tables, the cell usage, the core size and an empty route report, with variants that name two path groups in both orders, two route violations, and garbled or cut copies that must fail.
 
 `logic_params.txt` is written by hand: a parameter file for the real-number model with tap errors of a few mV, trip offsets that differ between the modes, tracking and decision delays and a 4.6 ns wake constant, which the logic bench reads.
+
+The `ctrl_spice/` folder is written by hand for the netlist converter: `counter.v`, a small netlist in the form that Yosys's `write_verilog -noattr` writes, `cells.spice`, the pin lines of five kit cells in the kit's order, and copies of `counter.v` that are each spoiled in one way and must fail.
