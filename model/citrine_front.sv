@@ -20,6 +20,7 @@ module citrine_front (
   real trip_fast_bottom, trip_fast_middle, trip_fast_top;  // V, trip point less its tap at taps 1, 8, 15
   real trip_slow_bottom, trip_slow_middle, trip_slow_top;
   real track_bottom_ns, track_middle_ns, track_top_ns;     // plate's lag behind VIN there
+  real aperture_ns;            // CLK edge of TRK to the sampling gates turning off
   real decision_fast_ns;       // CLK edge of LAT to D, at overdrive_v
   real decision_slow_ns;
   real regeneration_fast_ns;   // extra delay per e-fold less overdrive
@@ -46,6 +47,7 @@ module citrine_front (
     else if (name == "track_bottom_ns")      track_bottom_ns = value;
     else if (name == "track_middle_ns")      track_middle_ns = value;
     else if (name == "track_top_ns")         track_top_ns = value;
+    else if (name == "aperture_ns")          aperture_ns = value;
     else if (name == "decision_fast_ns")     decision_fast_ns = value;
     else if (name == "decision_slow_ns")     decision_slow_ns = value;
     else if (name == "regeneration_fast_ns") regeneration_fast_ns = value;
@@ -71,6 +73,7 @@ module citrine_front (
     track_bottom_ns      = 0.0;
     track_middle_ns      = 0.0;
     track_top_ns         = 0.0;
+    aperture_ns          = 0.0;
     decision_fast_ns     = 0.0;
     decision_slow_ns     = 0.0;
     regeneration_fast_ns = 0.0;
@@ -119,9 +122,11 @@ module citrine_front (
   endfunction
 
   // SAMPLER
-  // The plate follows VIN through the sampling gate as a first-order lag, so
-  // it holds the VIN of track_ns before TRK falls. The last HISTORY values of
-  // VIN are kept for that.
+  // The sampling gates turn off aperture_ns after TRK falls, and the plate follows
+  // VIN through them as a first-order lag, so it holds the VIN of track_ns
+  // before that instant. The last HISTORY values of VIN are kept for that and
+  // read between their times by linear interpolation. tracking falls at the
+  // sampling instant, for a testbench that reads VIN there.
   localparam int HISTORY = 256;
 
   real     vin_value [0:HISTORY-1];
@@ -144,24 +149,35 @@ module citrine_front (
 
   function automatic real vin_ago(input real lag_ns);
     realtime wanted;
-    int      n;
+    int      n, later;
     wanted = $realtime - lag_ns * 1000.0;
     n      = newest;
+    later  = -1;
     for (int step = 0; step < stored; step++) begin
-      if (vin_time[n] <= wanted) return vin_value[n];
-      n = (n + HISTORY - 1) % HISTORY;
+      if (vin_time[n] <= wanted) begin
+        if (later < 0 || vin_time[later] == vin_time[n]) return vin_value[n];
+        return vin_value[n] + (vin_value[later] - vin_value[n])
+                              * (wanted - vin_time[n]) / (vin_time[later] - vin_time[n]);
+      end
+      later = n;
+      n     = (n + HISTORY - 1) % HISTORY;
     end
     $fatal(1, "citrine_front: VIN history is shorter than the tracking lag");
     return 0.0;
   endfunction
 
-  real sample;
+  real  sample;
+  logic tracking = 1'b1;
 
   always @(negedge TRK) begin
     real index;
-    index  = 1.0 + 14.0 * (VIN - tap[1]) / (tap[15] - tap[1]);
-    sample = vin_ago(across(track_bottom_ns, track_middle_ns, track_top_ns, index));
+    if (aperture_ns > 0.0) #(aperture_ns * 1000.0);
+    index    = 1.0 + 14.0 * (VIN - tap[1]) / (tap[15] - tap[1]);
+    sample   = vin_ago(across(track_bottom_ns, track_middle_ns, track_top_ns, index));
+    tracking = 1'b0;
   end
+
+  always @(posedge TRK) tracking = 1'b1;
 
   // COMPARATORS
   // A slice whose sample lies above its threshold raises D after the
