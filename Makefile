@@ -6,7 +6,7 @@ MODE    ?= fast
 CORNERS := tt ss_cold ff_hot
 BUILD   := build
 
-.PHONY: all rtl typ corners kickback mc sweep draw layout layout-check datasheet test test-scripts test-rtl signoff clean
+.PHONY: all rtl typ corners kickback mc sweep model draw layout layout-check datasheet test test-scripts test-rtl signoff clean
 
 all: rtl
 
@@ -19,8 +19,10 @@ $(BUILD)/rtl/citrine_ctrl.vvp: rtl/citrine_ctrl.sv rtl/citrine_ctrl_cosim.sv
 
 # TRANSISTOR RUNS
 # The ramps run at 0.05 LSB a conversion here, against 0.2 LSB in CI. Every bench runs even when
-# an earlier one misses a row (model_agreement has no model yet), and the target fails at the end.
+# an earlier one misses a row, and the target fails at the end. The fast ramp is a command bench
+# that also runs the model, so its figures are in command.log.
 RUNS := $(BUILD)/signoff/citrine.sim
+RAMP_LOG := $(if $(filter fast,$(MODE)),command.log,post.log)
 
 typ:
 	$(MAKE) --no-print-directory corners CORNERS=tt
@@ -29,7 +31,8 @@ corners: rtl
 	status=0; \
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(LONG) ramp_$(MODE) --corner $$corner -D resolution=fine || status=1; \
-	  grep '^codes' $(RUNS).ramp_$(MODE)/spec/ramp_$(MODE)/$$corner/post.log || status=1; \
+	  grep -E '^(codes|worst_error_lsb|model_agreement_lsb)' \
+	    $(RUNS).ramp_$(MODE)/spec/ramp_$(MODE)/$$corner/$(RAMP_LOG) || status=1; \
 	  $(SIGNOFF) sim $(LONG) tone_$(MODE) --corner $$corner || status=1; \
 	  grep -E '^(codes|sndr_db|ideal_sndr_db|worst_code_error|wake_worst_code_error)' \
 	    $(RUNS).tone_$(MODE)/spec/tone_$(MODE)/$$corner/post.log || status=1; \
@@ -58,6 +61,17 @@ sweep:
 	  $(SIGNOFF) sim $(CONFIG) sweep --corner $$corner || exit 1; \
 	done
 	tclsh scripts/sweep.tcl -choose doc/sweep
+
+# MODEL RECORDS
+# The model bench runs the block runs at each corner, and the long records reuse the parameter
+# file that each one wrote.
+model:
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(BUILD)/model_$$corner || exit 1; \
+	done
+	tclsh scripts/model_records.tcl -out doc/model -work $(BUILD)/model_records \
+	    -plot doc/model_spectrum.png \
+	    $(foreach corner,$(CORNERS),$(corner) $(BUILD)/model_$(corner)/spec/model/$(corner)/citrine_params.txt)
 
 # DRAWN SLICE
 # The generators write their cells into the working folder.

@@ -62,8 +62,8 @@ module citrine_adc_tb;
       tstart_ps   = 12.0 * tconv_ps;
       tstop_ps    = tstart_ps + (record + 5) * tconv_ps;
       frequency   = cycles / (record * tconv_ps * 1e-12);
-      vin_step_ps = 5.0;
-      row_ps      = 50.0;
+      vin_step_ps = tclk_ps / 500.0;
+      row_ps      = tclk_ps / 50.0;
     end
   end
 

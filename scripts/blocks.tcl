@@ -47,6 +47,7 @@ proc deck_head {title body} {
     return [join [list $title \
             ".include $env(SIGNOFF_HEADER)" \
             ".include $env(SIGNOFF_NETLIST)" \
+            ".include \$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
             $body] \n]
 }
 
@@ -317,17 +318,7 @@ params::write $out $values [list \
         "units: V, ns; trip points less their taps"]
 
 # REPORT
-foreach name [params::names] {
-    set value [dict get $values $name]
-    if {[string match trip_* $name] || $name eq "overdrive_v"} {
-        regsub {_v$} $name {} name
-        puts [format "%s_mv = %.6g" $name [expr {$value * 1e3}]]
-    } elseif {[string match tap* $name]} {
-        puts [format "%s_v = %.6g" $name $value]
-    } else {
-        puts [format "%s = %.6g" $name $value]
-    }
-}
+params::report $values
 foreach run $runs {
     puts [format "blocks_%s_cpu_s = %.4g" $run $cpu($run)]
 }

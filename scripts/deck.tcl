@@ -54,6 +54,27 @@ proc deck::flatten {path root {depth 0}} {
     return [join $lines \n]
 }
 
+# Link every d_cosim module into the run's folder and name the link in the deck, because ngspice
+# lowers the case of a path in sim_args. A module that is not built fails.
+proc deck::link_cosim {text folder} {
+    set lines {}
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(\s*\.model\s.*ivlng.*sim_args\s*=\s*\[\s*")([^"]+)(".*)$} $line -> head path tail]} {
+            if {![file isfile $path]} {
+                fail "the co-simulated module $path is not built (make rtl)"
+            }
+            incr count
+            set link [file join $folder cosim$count.vvp]
+            file delete -force $link
+            file link -symbolic $link [file normalize $path]
+            set line "$head./cosim$count.vvp$tail"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # The .param lines of the controller's output timing, so that a block run can time its phases as
 # the controller's bridges do.
 proc deck::controller_timing {path} {
@@ -69,6 +90,37 @@ proc deck::controller_timing {path} {
         }
     }
     return [join $lines \n]
+}
+
+# NUMBERS
+
+# A SPICE number with its scale suffix (10m, 2.5m, 1e-2) as a plain number.
+proc deck::spice_number {text} {
+    set scales {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        fail "'$text' is not a SPICE number"
+    }
+    set scale 1.0
+    set suffix [string tolower $suffix]
+    foreach {name value} $scales {
+        if {[string match $name* $suffix]} {
+            set scale $value
+            break
+        }
+    }
+    if {$suffix ne "" && $scale == 1.0} {
+        fail "'$text' has an unknown scale"
+    }
+    return [expr {$mantissa * $scale}]
+}
+
+# The ramp's step a conversion, from the deck's .param line.
+proc deck::ramp_step {path} {
+    set steps [regexp -all -inline -line {^\s*\.param\s.*\mstep\s*=\s*(\S+)} [read_file $path]]
+    if {[llength $steps] != 2} {
+        fail "$path sets the ramp's step (.param step=) [expr {[llength $steps] / 2}] times, not once"
+    }
+    return [spice_number [lindex $steps 1]]
 }
 
 # RUNS

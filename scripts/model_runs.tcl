@@ -78,3 +78,58 @@ proc model::folder {} {
     }
     return $::env(SIGNOFF_DIR)
 }
+
+# SPECTRUM
+# Amplitude of each bin from 1 to count/2 of a record of codes, by a plain DFT, in dB of a
+# full-scale sine (amplitude half the code span). Returns a flat list of bin and level.
+proc model::spectrum {codes bits} {
+    set count [llength $codes]
+    if {$count < 4} {
+        fail "a spectrum needs at least 4 codes, not $count"
+    }
+    set full_scale [expr {(1 << $bits) / 2.0}]
+    set levels {}
+    for {set bin 1} {$bin <= $count / 2} {incr bin} {
+        set re 0.0
+        set im 0.0
+        set n 0
+        foreach code $codes {
+            set angle [expr {2.0 * acos(-1.0) * (($bin * $n) % $count) / $count}]
+            set re [expr {$re + $code * cos($angle)}]
+            set im [expr {$im - $code * sin($angle)}]
+            incr n
+        }
+        set amplitude [expr {($bin == $count / 2 && $count % 2 == 0 ? 1.0 : 2.0) * hypot($re, $im) / $count}]
+        set level [expr {$amplitude > 0 ? 20.0 * log10($amplitude / $full_scale) : -200.0}]
+        lappend levels $bin [expr {max($level, -200.0)}]
+    }
+    return $levels
+}
+
+# The codes that a measurement printed on lines that start with label:, in order.
+proc model::printed_codes {output label} {
+    set codes {}
+    foreach line [split $output \n] {
+        if {[regexp "^$label: (\[0-9 \]*)\$" $line -> values]} {
+            lappend codes {*}$values
+        }
+    }
+    return $codes
+}
+
+# CSV
+# Comment lines first, each starting with #, then the header and the rows.
+proc model::write_csv {path comments header rows} {
+    set lines [lmap comment $comments {string cat "# " $comment}]
+    lappend lines [join $header ,]
+    foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            fail "a row of $path has [llength $row] fields for [llength $header] columns: $row"
+        }
+        lappend lines [join $row ,]
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}

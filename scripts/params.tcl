@@ -59,6 +59,21 @@ proc params::write {path values comments} {
     close $channel
 }
 
+# Print the parameters as figures, trip points and the overdrive in mV.
+proc params::report {values} {
+    foreach name [names] {
+        set value [dict get $values $name]
+        if {[string match trip_* $name] || $name eq "overdrive_v"} {
+            regsub {_v$} $name {} name
+            puts [format "%s_mv = %.6g" $name [expr {$value * 1e3}]]
+        } elseif {[string match tap* $name]} {
+            puts [format "%s_v = %.6g" $name $value]
+        } else {
+            puts [format "%s = %.6g" $name $value]
+        }
+    }
+}
+
 # Read a parameter file as the model does, and fail on anything that the model would refuse, on a
 # name given twice and on a missing name.
 proc params::read {path} {

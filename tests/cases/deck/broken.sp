@@ -1,0 +1,3 @@
+deck with a missing include
+.include inner/none.spice
+.end

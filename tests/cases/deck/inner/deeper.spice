@@ -1,0 +1,1 @@
+C1 b 0 1p

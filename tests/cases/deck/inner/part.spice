@@ -1,0 +1,3 @@
+* PART
+R1 a b 1k
+.include deeper.spice

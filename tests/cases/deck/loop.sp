@@ -1,0 +1,3 @@
+deck that includes itself
+.include loop.sp
+.end

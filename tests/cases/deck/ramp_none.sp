@@ -1,0 +1,3 @@
+ramp deck without a step
+.param tclk=2.5n fast=1
+.end

@@ -1,0 +1,2 @@
+* SHARED
+R2 b c 2k
