@@ -3,9 +3,11 @@ source [file join $here deck.tcl]
 source [file join $here params.tcl]
 set root [file dirname $here]
 
-# The slice runs take their trip points by bisection from 20 mV either side of the tap, to 0.3 mV
-# in fast mode and 0.6 mV in the longer slow runs, and time the decision at two overdrives above it. The tracking lag comes from two input ramps of
-# opposite slope through the tap, near the slope of the near-Nyquist tone.
+# SETTINGS
+# The slice runs find their trip points by bisection from 20 mV either side of the tap, to 0.3 mV
+# in fast mode and 0.6 mV in the longer slow runs, and time the decision at two overdrives above
+# them. The tracking lag comes from two input ramps of opposite slope through the tap, near the
+# slope of the near-Nyquist tone.
 set window_mv 20
 set steps {fast 7 slow 6}
 set large_mv 20
