@@ -125,8 +125,9 @@ proc deck::ramp_step {path} {
 
 # RUNS
 
-# Run one deck in ngspice in its own folder and return its log. A run that exits non-zero or
-# prints an error fails, with the lines that say why.
+# Run one deck in ngspice in its own folder and return its log. A run that exits non-zero, prints
+# an error, fails a measure, aborts or meets an unknown command or parameter fails, with the lines
+# that say why.
 proc deck::run {path} {
     set log [file rootname $path].log
     set folder [file dirname $path]
@@ -135,7 +136,8 @@ proc deck::run {path} {
     set status [catch {exec ngspice -b [file tail $path] > [file tail $log] 2>@1} message options]
     cd $here
     set text [read_file $log]
-    set errors [lsearch -all -inline -regexp [split $text \n] {^\s*(Error|ERROR)|failed!|[Ff]atal}]
+    set errors [lsearch -all -inline -regexp -nocase [split $text \n] \
+            {^\s*error|failed!|fatal|aborted|timestep too small|no such command|undefined parameter|unable to open}]
     if {$status != 0 || [llength $errors] > 0} {
         fail "ngspice failed on $path (log $log):\n[join [lrange $errors 0 9] \n]"
     }

@@ -29,6 +29,9 @@ if {$out eq "" || $work eq ""} {
 if {[llength $arguments] == 0 || [llength $arguments] % 2} {
     model::fail "give one or more pairs of a corner and its parameter file"
 }
+if {[llength [lsort -unique [dict keys $arguments]]] != [llength $arguments] / 2} {
+    model::fail "a corner is given twice"
+}
 if {![string is double -strict $step] || $step <= 0 || $step > 0.05} {
     model::fail "-step must be a ramp step in volts, above 0 and at most one LSB, not $step"
 }
@@ -57,7 +60,7 @@ set worst {}
 set sndr {}
 set spectrum_codes {}
 foreach {corner path} $arguments {
-    set parameters [params::read $path]
+    set used($corner) [params::read $path]
     foreach mode {fast slow} {
         set fast [expr {$mode eq "fast"}]
 
@@ -111,6 +114,14 @@ model::write_csv [file join $out sndr.csv] \
         [list $origin "sine of 0.39 V peak about 0.9 V, SNDR by a three-parameter sine fit;\
                 ideal_sndr_db is that of the ideal codes of the same inputs"] \
         {corner mode cycles record frequency_mhz sndr_db ideal_sndr_db} $sndr
+
+set table {}
+foreach name [params::names] {
+    lappend table [list $name {*}[lmap {corner path} $arguments {format %.6g [dict get $used($corner) $name]}]]
+}
+model::write_csv [file join $out parameters.csv] \
+        [list $origin "the model's parameters at each corner, in V and ns, trip points less their taps"] \
+        [list name {*}[dict keys $arguments]] $table
 
 # SPECTRUM PLOT
 # The near-Nyquist tone of the sndr row, 31 cycles in 64 conversions in fast mode.

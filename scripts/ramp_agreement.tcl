@@ -10,6 +10,11 @@ set source [file join $model::root [lindex $argv 0]]
 set folder [model::folder]
 set vdd [model::vdd]
 set step [deck::ramp_step $source]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)] || ![file isfile $env($name)]} {
+        deck::fail "$name does not name a file: run this from signoff"
+    }
+}
 
 # TRANSISTOR RAMP
 # The deck is flattened so that it can include signoff's header and netlist after its title line,
@@ -21,6 +26,7 @@ set body [join [lrange $lines 1 end] \n]
 set deck [file join $folder ramp.sp]
 deck::write_file $deck [join [list [lindex $lines 0] ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" $body] \n]
+file delete -force [file join $folder ramp.dat]
 set log [deck::run $deck]
 set transistor [model::script ramp.tcl -vdd $vdd [file join $folder ramp.dat]]
 model::echo $transistor

@@ -159,4 +159,32 @@ test deck-5.4 {a log without an analysis time fails} -body {
     list $status [string match {*slice.log prints no analysis time*} $output]
 } -result {1 1}
 
+# RUNS
+
+test deck-6.1 {a deck that runs gives its log with its results and time} -setup {
+    set folder [file join [temporaryDirectory] deck_run]
+    file mkdir $folder
+    file copy -force [file join $decks resistor.sp] $folder
+} -body {
+    lassign [with_deck [string map [list DECK [file join $folder resistor.sp]] {
+        set text [deck::run DECK]
+        puts [list [deck::results $text run {level_v}] [expr {[deck::cpu_seconds $text run] >= 0}]]
+    }]] status output
+    list $status $output [file exists [file join $folder resistor.log]]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {{level_v 1} 1} 1}
+
+test deck-6.2 {a deck whose measure fails is a failed run} -setup {
+    set folder [file join [temporaryDirectory] deck_run]
+    file mkdir $folder
+    file copy -force [file join $decks measure_fails.sp] $folder
+} -body {
+    lassign [with_deck "deck::run [list [file join $folder measure_fails.sp]]; puts ran"] status output
+    list $status [string match {*ngspice failed on*measure_fails.sp*never*} $output] \
+            [string match *ran [string trim $output]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 0}
+
 cleanupTests

@@ -109,6 +109,24 @@ test records-2.4 {asked for a plot without the 31 of 64 tone, the script fails} 
     list $status [string match {*nothing to plot*} $output]
 } -result {1 1}
 
+# PARAMETERS
+
+test records-2.5 {the parameters of each corner are recorded beside the runs} -body {
+    lassign [records parameters.csv {*}$quick ideal [file join $cases params_ideal.txt] \
+            crowded [file join $cases params_crowded.txt]] status output rows
+    set channel [open [file join $records parameters.csv]]
+    set header [lindex [lsearch -all -inline -not -glob [split [read $channel] \n] {#*}] 0]
+    close $channel
+    list $status $header [llength $rows] [lsearch -inline -index 0 $rows tap9] \
+            [lsearch -inline -index 0 $rows overdrive_v]
+} -result {0 name,ideal,crowded 32 {tap9 0.95 1.076} {overdrive_v 0.02 0.02}}
+
+test records-2.6 {a corner given twice fails} -body {
+    lassign [records parameters.csv {*}$quick tt [file join $cases params_ideal.txt] \
+            tt [file join $cases params_crowded.txt]] status output rows
+    list $status [string match {*a corner is given twice*} $output] $rows
+} -result {1 1 {}}
+
 # SPECTRUM
 
 test records-3.1 {a sine of known amplitude sits at its bin, and half the amplitude 6 dB lower} -body {

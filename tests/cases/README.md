@@ -8,4 +8,4 @@ The block-run and model cases are written by hand:
 
 - `blocks_a/` and `blocks_b/` hold the three logs of one block run (`ladder.log`, `slice_fast.log`, `slice_slow.log`) with the slowest wake and decision and the largest regeneration at different taps. `blocks_missing`, `blocks_garbled`, `blocks_twice`, `blocks_notime` and `blocks_overdrive` are copies of `blocks_a` with one figure dropped, made nan, printed twice, the analysis time dropped or the overdrives out of order, and must fail.
 - `params_ideal.txt` is a model parameter file of an ideal converter, and `params_crowded.txt` one whose taps are crowded as one ladder segment ten times its length would crowd them (TAP8 at 0.756 V, TAP9 at 1.076 V). The other `params_*.txt` files are copies with one line missing, doubled, garbled, unknown or nan, and must fail.
-- `deck/` holds small decks for flattening, the controller's timing parameters and the ramp's step.
+- `deck/` holds small decks for flattening, the controller's timing parameters, the ramp's step and two ngspice runs, one of which fails a measure.
