@@ -97,7 +97,7 @@ proc ladder_deck {} {
             [join $lines \n]]
 }
 
-# One slice's bisection step, decision and input, as control lines; k is its tap.
+# Control lines that hold the input of the slice at tap k at a level
 proc set_input {k level} {
     return [list "let level = $level" "alter @vvin$k\[pwl\] = \[ 0 \$&level 1 \$&level \]"]
 }
