@@ -124,9 +124,10 @@ module citrine_front (
   // SAMPLER
   // The sampling gates turn off aperture_ns after TRK falls, and the plate follows
   // VIN through them as a first-order lag, so it holds the VIN of track_ns
-  // before that instant. The last HISTORY values of VIN are kept for that and
-  // read between their times by linear interpolation. tracking falls at the
-  // sampling instant, for a testbench that reads VIN there.
+  // before that instant. The last HISTORY values of VIN are kept for that. A
+  // real net holds its value between events, so the value in force at that
+  // time is taken, not one interpolated toward a later step. tracking falls at
+  // the sampling instant, for a testbench that reads VIN there.
   localparam int HISTORY = 256;
 
   real     vin_value [0:HISTORY-1];
@@ -149,18 +150,12 @@ module citrine_front (
 
   function automatic real vin_ago(input real lag_ns);
     realtime wanted;
-    int      n, later;
+    int      n;
     wanted = $realtime - lag_ns * 1000.0;
     n      = newest;
-    later  = -1;
     for (int step = 0; step < stored; step++) begin
-      if (vin_time[n] <= wanted) begin
-        if (later < 0 || vin_time[later] == vin_time[n]) return vin_value[n];
-        return vin_value[n] + (vin_value[later] - vin_value[n])
-                              * (wanted - vin_time[n]) / (vin_time[later] - vin_time[n]);
-      end
-      later = n;
-      n     = (n + HISTORY - 1) % HISTORY;
+      if (vin_time[n] <= wanted) return vin_value[n];
+      n = (n + HISTORY - 1) % HISTORY;
     end
     $fatal(1, "citrine_front: VIN history is shorter than the tracking lag");
     return 0.0;
