@@ -130,7 +130,8 @@ set errors [dict create]
 foreach mode {fast slow} {
     foreach corner $corners {
         dict set errors $mode $corner \
-                [transition_errors [file join $run citrine spec ramp_$mode $corner post.log]]
+                [transition_errors [file join $run citrine spec ramp_$mode $corner \
+                [expr {$mode eq "fast" ? "command.log" : "post.log"}]]]
     }
 }
 
@@ -153,6 +154,46 @@ set channel [open $choice_path w]
 puts $channel $choice
 close $channel
 set choice [read_figures $choice_path]
+
+# The fast ramp is a command bench, which prints the model's figures beside the transistors'.
+set agreement [dict create]
+foreach corner $corners {
+    set path [file join $run citrine spec ramp_fast $corner command.log]
+    set figures [read_figures $path]
+    foreach name {worst_error_lsb model_worst_error_lsb model_agreement_lsb} {
+        dict set agreement $corner $name [figure_of $figures $name $path]
+    }
+}
+
+set parameter_names {wake_tau_ns trip_fast_bottom_mv trip_fast_middle_mv trip_fast_top_mv
+    trip_slow_bottom_mv trip_slow_middle_mv trip_slow_top_mv track_bottom_ns track_middle_ns
+    track_top_ns aperture_ns decision_fast_ns decision_slow_ns regeneration_fast_ns
+    regeneration_slow_ns}
+set model [dict create]
+foreach corner $corners {
+    set path [file join $run citrine spec model $corner command.log]
+    set figures [read_figures $path]
+    foreach name [list sndr_db ideal_sndr_db {*}$parameter_names] {
+        dict set model $corner $name [figure_of $figures $name $path]
+    }
+}
+set model_worst [read_csv_table [file join [dict get $options records] model linearity_worst.csv]]
+set model_sndr [read_csv_table [file join [dict get $options records] model sndr.csv]]
+
+set path [file join $run citrine spec power tt run.log]
+set power [read_figures $path]
+foreach name {fast_mw slow_mw down_az_ua down_amp_ua ctrl_fast_mw ctrl_slow_mw ctrl_down_az_ua} {
+    figure_of $power $name $path
+}
+set paths [glob -nocomplain [file join $run citrine spec flow * command.log]]
+if {[llength $paths] != 1} {
+    codes::fail "expected one flow log under [file join $run citrine spec flow], found [llength $paths]"
+}
+set flow_path [lindex $paths 0]
+set flow [read_figures $flow_path]
+foreach name {ctrl_power_fast_mw ctrl_power_slow_mw ctrl_leakage_ua setup_slack_slow_ns hold_slack_fast_ns} {
+    figure_of $flow $name $flow_path
+}
 
 set noise [dict create]
 foreach corner $corners {
@@ -244,6 +285,72 @@ block [figure_directive datasheet_wake.png "CODE at each sample clock after PD f
 para "CODE follows the conversions from the fourth sample clock after PD falls. VALID first rises at" \
         "the seventh, because the taps start at REFP after power-down and the first codes read mid-scale" \
         "taps high. The dashed line is the specification's eighth sample clock."
+
+heading Power
+set rows [list \
+    [list "fast, 100 MS/s" [format %.2f [dict get $power fast_mw]] [format %.3f [dict get $power ctrl_fast_mw]] \
+        [format %.2f [dict get $flow ctrl_power_fast_mw]]] \
+    [list "slow, 25 MS/s" [format %.2f [dict get $power slow_mw]] [format %.3f [dict get $power ctrl_slow_mw]] \
+        [format %.2f [dict get $flow ctrl_power_slow_mw]]]]
+block [grid_table {mode "whole converter (mW)" "controller in it (mW)" "routed controller, report_power (mW)"} $rows]
+para [format "In power-down the converter draws %.3f uA when PD is asserted during auto-zero and %.3f uA\
+        during amplification, %.4f uA of it in the controller, read 290 ns after PD with CLK stopped." \
+        [dict get $power down_az_ua] [dict get $power down_amp_ua] [dict get $power ctrl_down_az_ua]]
+para "The power rows run at tt and 1.8 V on the schematic, with the controller as its Yosys netlist in" \
+        "kit cells at transistor level (make ctrl-netlist). That netlist has no wires and no clock tree," \
+        "and its clock pins are charged by the receiver's clock gate, so they are not counted. The last" \
+        "column is OpenROAD's report_power on the routed controller at the typical Liberty with its" \
+        "default activity of 0.1 transitions a period at each input (flow bench), given as a cross-check." \
+        "It counts the clock tree and the wires and assumes more activity, so it reads higher."
+
+heading "Real-number model"
+block [figure_directive model_spectrum.png "Spectrum of the model's near-Nyquist tone in fast mode at tt (model, make model)."]
+para "The model (model/citrine_adc.sv) is the controller's RTL around a real-number ladder and fifteen" \
+        "comparator slices. Its parameters come from block runs at the same corner in each bench that" \
+        "runs it. The near-Nyquist tone is 31 cycles in 64 conversions, 0.39 V peak about 0.9 V."
+set rows {}
+foreach corner $corners {
+    lappend rows [list $corner [format %.2f [dict get $model $corner sndr_db]] \
+            [format %.2f [dict get $model $corner ideal_sndr_db]] \
+            [format %.3f [dict get $agreement $corner worst_error_lsb]] \
+            [format %.3f [dict get $agreement $corner model_worst_error_lsb]] \
+            [format %.3f [dict get $agreement $corner model_agreement_lsb]]]
+}
+block [grid_table {corner "SNDR (dB)" "ideal codes (dB)" "worst error, transistors (LSB)" "worst error, model (LSB)" "agreement (LSB)"} $rows]
+set rows {}
+foreach name $parameter_names {
+    set row [list $name]
+    foreach corner $corners {
+        lappend row [format %.4g [dict get $model $corner $name]]
+    }
+    lappend rows $row
+}
+block [grid_table [list parameter {*}$corners] $rows]
+para "Trip points are given less their taps. The records below ran on the model from make model, with" \
+        "the parameters of each corner's block runs: the worst transition error at 0.01 LSB a conversion," \
+        "and the lowest and highest SNDR over tones from about 1 MHz (fast) or 0.3 MHz (slow) to near Nyquist."
+set rows {}
+foreach row $model_worst {
+    set corner [dict get $row corner]
+    set mode [dict get $row mode]
+    set values [lmap tone $model_sndr {
+        if {[dict get $tone corner] ne $corner || [dict get $tone mode] ne $mode} continue
+        dict get $tone sndr_db
+    }]
+    if {[llength $values] == 0} {
+        codes::fail "doc/model/sndr.csv has no tone for $corner, $mode mode"
+    }
+    lappend rows [list $corner $mode [format %.3f [dict get $row worst_error_lsb]] \
+            [format %.2f [tcl::mathfunc::min {*}$values]] [format %.2f [tcl::mathfunc::max {*}$values]]]
+}
+block [grid_table {corner mode "worst transition error (LSB)" "lowest SNDR (dB)" "highest SNDR (dB)"} $rows]
+
+heading Controller
+para [format "The controller goes through the kit's stock OpenROAD flow on sky130hd at 400 MHz with a 5 %%\
+        derate, timed after routing at ss_n40C_1v60 and ff_n40C_1v95, which bound the supply and\
+        temperature range from outside. The flow rows are in the table above. D is taken at s1, two\
+        periods after LAT rises, and the encoder has the four periods between two s0 edges, both as\
+        multicycle paths. Its leakage on the routed design is %.4f uA at tt." [dict get $flow ctrl_leakage_ua]]
 
 heading "Amplifier sizing"
 block [figure_directive datasheet_sweep.png "A1 and Td of one amplifier stage against beta ratio m for three nMOS lengths at each corner (schematic, make sweep)."]

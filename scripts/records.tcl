@@ -288,3 +288,33 @@ proc row_table {specs values corners} {
     }
     return [grid_table [list row limit {*}$corners source] $rows]
 }
+
+# A CSV table with comment lines, as a list of dicts keyed by its header
+proc read_csv_table {path} {
+    set header {}
+    set rows {}
+    foreach line [split [string trim [read_text $path]] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {csv_fields $line} fields]} {
+            codes::fail "$path: unreadable line '$line'"
+        }
+        if {$header eq ""} {
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            codes::fail "$path: line '$line' has [llength $fields] fields, not [llength $header]"
+        }
+        set row [dict create]
+        foreach name $header value $fields {
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        codes::fail "$path holds no row"
+    }
+    return $rows
+}

@@ -87,4 +87,17 @@ test datasheet-6.2 {two places at one corner are both given, in the order of the
     regexp {1.5 \(vdd=1.7\) / 2.5 \(vdd=1.9\)} [row_table $specs $values tt]
 } -result 1
 
+
+# MODEL RECORDS
+test datasheet-7.1 {a record table skips its comments and keys each row by the header} -body {
+    set rows [read_csv_table [file join $records model_worst.csv]]
+    list [llength $rows] [dict get [lindex $rows 1] corner] [dict get [lindex $rows 1] worst_error_lsb]
+} -result {2 ss_cold 0.0534}
+
+test datasheet-7.2 {a short row, a table without rows or a missing file fails} -body {
+    lmap name {model_worst_short model_empty no_such_file} {
+        fails {read_csv_table [file join $records $name.csv]}
+    }
+} -result {1 1 1}
+
 cleanupTests

@@ -2,7 +2,7 @@
 
 Every `*.dat` file in this folder and in the `margin_*` folders is generated: `make_cases.tcl` wrote them (`tclsh tests/cases/make_cases.tcl` remakes them all). They are synthetic signals in the format that ngspice's `wrdata` writes, a header line of names and then numbers, so they carry no comment line of their own. It also writes the `netcap_*.spice` netlists, flat capacitance-only netlists in the form that `signoff extract` writes. `helpers.tcl` holds the procedures the tests share.
 
-The `datasheet/` folder holds short records written by hand in the forms that a sign-off run leaves: `values.csv`, a limits file, ramp and wake logs and a sweep table, with garbled copies that must fail.
+The `datasheet/` folder holds short records written by hand in the forms that a sign-off run leaves: `values.csv`, a limits file, ramp and wake logs and a sweep table and a model record table (`model_worst.csv`), with garbled copies that must fail.
 
 The `flow/` folder holds reports written by hand in the forms that `flow/report.tcl` and the detailed router leave: a slack table for each corner and check, the two power tables, the cell usage, the core size and an empty route report, with variants that name two path groups in both orders, two route violations, and garbled or cut copies that must fail.
 
