@@ -140,8 +140,11 @@ With the ladder fault of ``tests/faults/ladder_segment_length.patch`` applied to
 bench gives 16.09 dB at tt and 16.14 dB at ss_cold, because the block runs place TAP8 at 0.810 V
 and TAP9 at 1.028 V.
 
-``make model`` took 9.4 CPU minutes. Over the corners the worst transition error at 0.01 LSB a
-conversion is 0.069 to 0.129 LSB in fast mode and 0.053 to 0.133 LSB in slow mode, largest at
-ff_hot, where transition 1 sits about 6 mV high. The SNDR stays between 25.3 and 26.1 dB from
-1.2 MHz to near Nyquist in both modes. It falls by about 0.6 dB towards Nyquist only in fast mode
-at ss_cold, where the tracking lag is longest (0.36 ns at tap 8).
+``make model`` took 9.4 CPU minutes. The records in ``doc/model/`` were last written by
+``scripts/model_records.tcl`` from the parameter files of the model benches in the clean-clone CI
+(the last step of ``make model``, run on that CI's block runs), after the sampler was changed to hold
+VIN's last value. Over the corners the worst transition error at 0.01 LSB a conversion is 0.069 to
+0.129 LSB in fast mode and 0.053 to 0.133 LSB in slow mode, largest at ff_hot, where transition 1
+sits about 6 mV high. The SNDR stays between 25.28 and 26.09 dB from 0.3 MHz to near Nyquist in both
+modes. It falls by about 0.6 dB towards Nyquist only in fast mode at ss_cold, from 25.92 to
+25.28 dB, where the tracking lag is longest.

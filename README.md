@@ -24,7 +24,7 @@ Every analog block is hand-written SPICE on the SKY130 kit; the controller runs 
 
 ## Results
 
-All figures below are from the schematic (transistors in ngspice, with junction areas) unless a row says otherwise. The converter runs on the schematic slice loaded with the wire and plate capacitance that the extraction of the drawn slice gives (`cells/slice_loaded.spice`); the drawn slice itself is signed off in `signoff/slice.toml` (below), and one fast ramp has run on fifteen extracted slices outside CI. There is no model yet. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.2 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 10 mV gap, which can only read worse than the truth.
+All figures below are from the schematic (transistors in ngspice, with junction areas) unless a row says otherwise. The converter runs on the schematic slice loaded with the wire and plate capacitance that the extraction of the drawn slice gives (`cells/slice_loaded.spice`); the drawn slice itself is signed off in `signoff/slice.toml` (below), and one fast ramp has run on fifteen extracted slices outside CI. The sndr row comes from the real-number model, the logic and flow rows from the controller's RTL and its routed layout. Each figure names the command that made it; `signoff sim signoff/citrine.toml BENCH --corner C` is written as `sim BENCH C`. The ramps below ran at 0.2 LSB a conversion (CI's resolution), so each transition error is printed as a bound: the midpoint's distance from its ideal point plus half the 10 mV gap, which can only read worse than the truth.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -37,35 +37,55 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | offset_sigma, 30 samples | 5 mV | 0.85 mV | | | `make mc` (`sim offset tt --samples 30`) |
 | wake, DC inputs 0.525, 0.925, 1.275 V | 8 sample clocks | 5 | 6 | 5 | `sim wake C` |
 | wake_strobes (own row): strobes after a release whose code is not the steady one | 0 | 0 | 0 | 0 | same runs; VALID first rises at the seventh sample clock in every window |
-| power_fast (analog part only) | 20 mW | 15.0 mW | | | `sim power tt` |
-| power_slow (analog part only) | 7 mW | 4.88 mW | | | `sim power tt` |
-| power_down (analog part only) | 2 uA | 0.214 uA (entered during auto-zero), 0.203 uA (during amplification), read 290 ns after PD | | | `sim power tt` |
+| power_fast: whole converter, controller as its synthesised netlist in kit cells | 20 mW | 15.59 mW (controller 0.54 mW) | | | `sim power tt` |
+| power_slow: the same | 7 mW | 5.02 mW (controller 0.13 mW) | | | same run |
+| power_down: the same, read 290 ns after PD with CLK stopped | 2 uA | 0.218 uA entered during auto-zero (controller 0.005 uA), 0.207 uA during amplification | | | same run |
 | az_stability: smallest phase margin | 60 deg | 77.7 | 82.5 | 77.2 | `sim az_loop C` |
 | ladder_taps (own row): worst tap error, reference 3.5 to 5.5 Ohm, supply 1.7 and 1.9 V | 3 mV | 2.01 mV | 2.71 mV | 2.13 mV | `sim ladder C` |
 | ctrl_phases, ctrl_codes (own rows): controller in ngspice through its kit buffers | 0 | 0 | 0 | 0 | `sim ctrl C` |
 | kickback (no row, 3 mV budgeted): shift of transitions 4 / 12, fast mode | | -1.5 / +1.0 mV | -1.5 / +2.0 mV | -2.0 / +1.0 mV | `make kickback` (`signoff sim benches/long.toml kickback_fast --corner C`) |
 | kickback (no row, 3 mV budgeted): shift of transitions 4 / 12, slow mode | | -1.5 / +1.5 mV | -1.0 / +1.0 mV | -1.0 / +0.5 mV | `make kickback` (`kickback_slow`) |
 | ladder mismatch, 30 seeds (no row): worst tap error | | 0.48 to 1.46 mV at 5 Ohm (sigma 0.21 mV), at most 2.95 mV at 3 Ohm | | | `make mc` (`sim ladder tt --samples 30`), run with the first switch (6.9 Ohm) and a 3 to 6 Ohm window |
-| model_agreement, sndr | 0.15 LSB, 23 dB | not built | | | |
+| model_agreement: difference of the worst transition errors, model against transistors, same ramp | 0.15 LSB | 0.008 LSB (0.287 / 0.279) | 0.009 LSB (0.121 / 0.112) | 0.035 LSB (0.311 / 0.275) | `sim ramp_fast C` |
+| sndr: model, fast mode, near-Nyquist tone, block-run parameters of the corner | 23 dB | 26.06 dB | 25.30 dB | 25.67 dB | `sim model C` |
+| logic_bench: failed checks of the controller around the model, in Icarus (25834 checks, ideal model and `tests/cases/logic_params.txt`) | 0 | 0 | | | `sim logic` (`make logic`) |
+| logic_reset: outputs unknown after reset (72 checked) | 0 | 0 | | | same run |
+| flow_violations: routed controller, detailed routing | 0 | 0 | | | `sim flow` (`make flow`) |
+| flow_setup_slow, flow_hold_slow: worst slack at ss_n40C_1v60, 5 % derate | 0 ns | 0.064 ns, 0.517 ns | | | same run |
+| flow_setup_fast, flow_hold_fast: worst slack at ff_n40C_1v95, 5 % derate | 0 ns | 0.695 ns, 0.142 ns | | | same run |
 
-The figures above for the ramps, offset, wake, power, az_stability, ladder and controller rows come from the clean-clone CI of the commit that widened the latch for the controller's capture (`.ci/run`, empty HOME, 8 cores, nothing else on the machine), with the amplifier sized for the drawn loads and the slice loaded as extracted. It took 34.7 minutes of wall time and 226 CPU minutes: 17.1 to 18.5 CPU minutes on each fast ramp, 24.4 to 24.7 on each slow ramp, 9.4 to 10.1 on each wake run and 10.9 on the power run. In the fast ramps transition 1 reads 9.3 mV (tt) and 10.5 mV (ff_hot) above its ideal point (0.55 V), while transitions 2 to 15 lie within 0.9 mV of theirs and every transition at ss_cold within 1.1 mV. The ramp reaches transition 1 in its third conversion after the lead-in, but the lead-in is not the cause: a fast ramp at tt in 2.5 mV steps puts transition 1 between 0.5525 and 0.555 V (+2.5 to +5 mV) with a lead-in of 6 conversions and of 14 alike (`benches/ramp_fast_fine.sp` with its step and lead-in changed, run once at tt outside CI and not committed), so most of the 9.3 mV is the 10 mV step of CI's ramp, which a bound can only read as worse. Rows marked "earlier netlists" ran before the latch, the local gates and the gate driver grew for the drawn slice, and have not been rerun.
+The figures above come from the clean-clone CI of the commit that holds VIN's last value in the model's sampler (`.ci/run`, empty HOME, 8 cores, nothing else on the machine), which ended SIGNOFF PASS for both configurations with all four planted faults caught. It took 43.7 minutes of wall time. The fast ramp bench took 12.5 to 13.2 CPU minutes on its transistor ramp and 2.4 on its block runs at each corner, each slow ramp 17.4 to 18.8, each wake run 6.6 to 7.0, each model bench about 2.5, the power run 17.3 and the flow 2 CPU minutes. In the fast ramps transition 1 reads 9.3 mV (tt) and 10.5 mV (ff_hot) above its ideal point (0.55 V), while transitions 2 to 15 lie within 0.9 mV of theirs and every transition at ss_cold within 1.1 mV. The ramp reaches transition 1 in its third conversion after the lead-in, but the lead-in is not the cause: a fast ramp at tt in 2.5 mV steps puts transition 1 between 0.5525 and 0.555 V (+2.5 to +5 mV) with a lead-in of 6 conversions and of 14 alike (`benches/ramp_fast_fine.sp` with its step and lead-in changed, run once at tt outside CI and not committed), so most of the 9.3 mV is the 10 mV step of CI's ramp, which a bound can only read as worse. 
 
 ### Near-Nyquist tone
 
-The tone bench drives 31 cycles in 64 conversions, 0.39 V peak about 0.9 V, and fits a sine of that frequency to the last 64 codes (`scripts/tone.tcl`). `ideal_sndr_db` is the same fit to the ideal codes of the sampled input, an ideal 4-bit quantiser's figure for this record. The tone has no row; the specification's SNDR row comes from the model, which is not built yet. Runs: `signoff sim benches/long.toml tone_MODE --corner C` (schematic), with the 10 fF clock-pin load described in the design failures. These tones ran with the earlier netlists, before the amplifier, the latch and the slice's loads changed for the third drawing, and have not been rerun.
+The tone bench drives 31 cycles in 64 conversions, 0.39 V peak about 0.9 V, and fits a sine of that frequency to the last 64 codes (`scripts/tone.tcl`). `ideal_sndr_db` is the same fit to the ideal codes of the sampled input, an ideal 4-bit quantiser's figure for this record. The tone has no row; the specification's SNDR row comes from the model. Runs: `signoff sim benches/long.toml tone_MODE --corner C` (schematic), on the present netlists with the controller taking D at s1.
 
 | mode | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| fast | sndr_db (ideal) | 25.86 dB (26.06) | 25.38 dB (25.98) | 26.21 dB (26.08) |
-| fast | worst code error in the record, wake conversions apart | 1, 1 | 1, 1 | 1, 0 |
-| slow | sndr_db (ideal) | 25.90 dB (25.99) | 26.11 dB (26.03) | 25.99 dB (26.10) |
-| slow | worst code error in the record, wake conversions apart | 1, 1 | 1, 1 | 1, 1 |
+| fast | sndr_db (ideal) | 25.58 dB (26.15) | 25.17 dB (25.74) | 25.99 dB (25.96) |
+| fast | worst code error in the record, wake conversions apart | 1, 1 | 1, 1 | 1, 1 |
+| slow | sndr_db (ideal) | 26.07 dB (26.24) | 25.99 dB (25.76) | 26.08 dB (26.07) |
+| slow | worst code error in the record, wake conversions apart | 1, 1 | 1, 0 | 1, 1 |
 
-The wake conversions see 0.9 V, exactly transition 8, so a code of 7 or 8 is right there. A fast tone took 13.4 to 14.8 CPU minutes and a slow one 19.7 to 21.4, six at once.
+The wake conversions see 0.9 V, exactly transition 8, so a code of 7 or 8 is right there. A fast tone took 11.8 to 13.8 CPU minutes and a slow one 18.2 to 19.0, with the model's and the controller's runs beside them.
 
 The converter has also run once on fifteen extracted slices and the extracted gate driver, at tt, outside CI (`make layout`, which ends with `signoff sim benches/drawn.toml ramp_fast --corner tt`): no gross error, no missing code and a worst transition error of 0.210 LSB (bound), in 36 CPU minutes with seven other runs beside it. The transitions lie 0 to 5.5 mV below their ideal points, the shift growing from tap 2 to tap 15; its cause is not measured yet, and the sampler's level-dependent step (R8, still open) is the likely one. That run used the latch before its last widening, 2.0 um on the sampler's nfet dummy and 1.6 um on XD1; it is not a row.
 
-The kickback runs above use the present netlists, on the schematic with the drawn loads, and took about 25 CPU minutes each in fast mode. On fifteen extracted slices at ss_cold in fast mode (`signoff sim benches/drawn.toml kickback_fast --corner ss_cold`, part of `make kickback`) transition 4 shifts -1.0 mV and transition 12 +3.5 mV, over the 3 mV that the tap decoupling was sized for; slow mode on the extracted slices has not been run to its end. A whole CI holds three fast and three slow ramps at 0.2 LSB. On fifteen extracted slices a fast ramp takes about twice the CPU time of one on the schematic, so moving every converter row onto them would take CI past the plan's 45 minutes; the rows stay on the schematic slice with the extracted loads, and the layout item stays open. The power rows still lack the controller's own power, which comes from its routed flow (not built yet), so the figures above are the analog part alone and the rows stay open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+The kickback runs above use the present netlists, on the schematic with the drawn loads, and took about 25 CPU minutes each in fast mode. On fifteen extracted slices at ss_cold in fast mode (`signoff sim benches/drawn.toml kickback_fast --corner ss_cold`, part of `make kickback`) transition 4 shifts -1.0 mV and transition 12 +3.5 mV, over the 3 mV that the tap decoupling was sized for; slow mode on the extracted slices has not been run to its end. A whole CI holds three fast and three slow ramps at 0.2 LSB. On fifteen extracted slices a fast ramp takes about twice the CPU time of one on the schematic, so moving every converter row onto them would take CI past the plan's 45 minutes; the rows stay on the schematic slice with the extracted loads, and the layout item stays open. The review findings and their runs are in `doc/design_review.rst`; the design failures met so far are in `doc/failures.rst`.
+
+### Real-number model
+
+`model/citrine_adc.sv` is the converter for the chip's own simulations: the controller's RTL around a real-number ladder and fifteen comparator slices, with fifteen thresholds, the tracking lag and aperture of the sampler, the decision delay and its growth at small overdrive in each mode, and the wake of the taps after power-down. It runs in Icarus and reads its parameters from a file that block runs write (`scripts/blocks.tcl`): the ladder alone running, down and released, and three slices at taps 1, 8 and 15 in both modes, with the trip point by bisection, the decision delay at 20 mV and 1 mV of overdrive and the tracking lag from input ramps. Both benches that run the model repeat the block runs at their own corner, about 2.5 CPU minutes. `doc/model.rst` describes the model, its parameters and their runs.
+
+With the ladder fault of `tests/faults/ladder_segment_length.patch` (one inner segment drawn at ten times its length) applied to a copy, the block runs place tap 8 at 0.810 V and tap 9 at 1.028 V, and the model's tone falls to 16.09 dB at tt and 16.14 dB at ss_cold (`sim model C` on the patched copy), so the sndr row catches it.
+
+`make model` runs the long records on the model with each corner's block-run parameters (`doc/model/`). At 0.01 LSB a conversion the model's worst transition error is 0.069 to 0.129 LSB in fast mode and 0.053 to 0.133 LSB in slow mode over the corners, and its SNDR stays between 25.28 and 26.09 dB from 0.3 MHz to near Nyquist in both modes, falling by about 0.6 dB towards Nyquist only in fast mode at ss_cold (model, from the parameters of the clean-clone CI's model benches). The model leaves out mismatch, noise and the kickback of the other fourteen plates.
+
+### Controller
+
+The controller takes D at s1, two periods after LAT rises, because the latches hold their decisions until LAT falls and one period did not fit the slow corner (design failures). `logic/citrine_logic_tb.sv` checks the controller around the model in Icarus, once with the ideal model and once with `tests/cases/logic_params.txt`: codes against inputs across the range, VALID strobes, the three-sample latency, wake within eight sample clocks, power-down with CLK stopped, a FAST change while down, bubbles, unknown and late decisions and reset. The reset test counts every output that is unknown after reset. The planted logic fault (`tests/faults/logic_majority_term.patch`, one term of the bubble correction's majority dropped) gives 476 failed checks. `make logic-netlist` runs both benches on the synthesised netlist with the kit's functional cell models, with no failure.
+
+`flow/run.sh` takes the controller through the kit's stock OpenROAD flow on sky130hd at 400 MHz with a 5 % derate and times the routed design at ss_n40C_1v60 and ff_n40C_1v95, which bound the specification's supply and temperature range from outside. D and the encoder (the four periods between two s0 edges) are multicycle paths in `flow/constraint.sdc`, and the eight flops that drive phase ports take the clock one tree level early, because P1 to P3 pass an inverter after their flops. In the flow bench routing leaves no violation, and the routed controller has 299 cells in a 9864.5 um2 core. With the typical Liberty and OpenSTA's default activity (0.1 transitions a period at each input) report_power gives 3.00 mW at 400 MHz, 0.75 mW at 100 MHz and 0.0008 uA of leakage. That is more than the 0.54 and 0.13 mW that the power bench measures on the unrouted netlist at transistor level, which has no clock tree or wires and whose clock pins (about 99 fF) are charged by the receiver's clock gate. Even the routed figure leaves the power rows inside their limits (18.6 and 5.77 mW). The benches give every phase a single flop's clock-to-output delay, while in the routed design P1 to P3 arrive 0.09 to 0.10 ns after the other phases at the slow corner; the converter benches have not been rerun with that skew.
 
 ### Amplifier sizing
 
@@ -93,6 +113,8 @@ The noise that stage 1's gate holds when its feedback switch opens dominates, be
 ### Crossings
 
 The short benches were run once at four crossings of the ranges (`doc/crossings.rst`). The ladder first missed its 3 mV there (4.6 to 5.3 mV), because its 6.9 Ohm power-down switch moves with supply and process while the string moves with res. The switch is now 1.7 Ohm and the reference window 3.5 to 5.5 Ohm, which puts every tap within 2.75 mV at all seven corners and crossings (`signoff sim benches/crossings.toml ladder --corner C`), and the ladder row now runs at both ends of the supply. The slice bench's wrong decisions at the crossings are those it makes at the corners too (the open sampler-charge failure).
+
+The datasheet, `doc/datasheet.rst`, with its plots, was written by `make datasheet` (`scripts/datasheet.tcl`) from the clean-clone CI run named above, the noise runs of the same commit and the records in `doc/`.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -131,10 +153,16 @@ make test           # Tcl measurement tests, controller tests, then signoff run
 | `make corners MODE=fast\|slow` | the same benches at tt, ss_cold and ff_hot |
 | `make kickback` | the kickback benches in both modes at every corner, then both modes at ss_cold on fifteen extracted slices (`benches/drawn.toml`) |
 | `make mc` | the offset bench on one slice and the ladder bench, 30 fixed seeds each; prints each offset, their mean and sigma (`scripts/samples.tcl`) |
+| `make model` | the model bench at every corner, then the model's long records from those parameters: every transition at 0.01 LSB a conversion and SNDR against input frequency in both modes (`doc/model/*.csv`, `doc/model_spectrum.png`, `scripts/model_records.tcl`) |
+| `make logic` | the controller's self-checking bench around the real-number model and its reset test, in Icarus (`logic/run.sh`); `make logic-netlist` runs both on the synthesised controller |
+| `make flow` | the controller through the kit's stock OpenROAD flow on sky130hd (`flow/run.sh`), in `build/orfs` |
+| `make ctrl-netlist` | synthesises the controller with Yosys onto the kit's cells and writes it as one subcircuit of kit cells for the power bench (`scripts/ctrl_spice.tcl`) |
+| `make power` | the power bench at tt, with the controller's netlist |
+| `make datasheet RUN=...` | the noise bench at every corner, then `doc/datasheet.rst` and its plots from the last sign-off run in `build/signoff` and the records in `doc/` (`scripts/datasheet.tcl`) |
 | `make sweep` | the amplifier stage's sweep of V1, A1, Av and Td against m and L at every corner, written to `doc/sweep/CORNER.csv`, and the choice of m and L |
 | `make layout` | `make layout-check`, then the fast ramp at tt on fifteen extracted slices (`benches/drawn.toml`, about 36 CPU minutes) |
 | `make layout-check` | draws the comparator slice, the sampler and the gate driver in Magic (`layout/slice.tcl`), checks each with Magic DRC, the kit's KLayout deck and netgen LVS, and prints the quiet nets' capacitance from the extraction beside the plan's targets; `make draw` only draws |
-| `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `make layout-check`, `signoff run signoff/slice.toml`, `signoff run signoff/citrine.toml` |
+| `make test` | `tclsh tests/all.tcl`, `sh tests/rtl/run.sh`, `make logic-netlist`, `make ctrl-netlist`, `make layout-check`, `signoff run signoff/slice.toml`, `signoff run signoff/citrine.toml` |
 
 The whole-converter ramps are long: at 0.2 LSB a conversion a fast ramp takes 16 to 20 CPU minutes on one ngspice thread and a slow one 22 to 25 (the last two CIs), so CI runs both at that resolution at every corner, while `make typ` and `make corners` run 0.05 LSB (`-D resolution=fine`) and print the tone's SNDR beside its codes. `make kickback` runs the kickback benches (transitions 4 and 12 with the other CMP gates closing against held open) in both modes at every corner.
 
@@ -145,12 +173,14 @@ The whole-converter ramps are long: at 0.2 LSB a conversion a fast ramp takes 16
 | signoff | sign-off (required); also runs single benches while designing (`signoff sim`) |
 | ngspice 45 with XSPICE d_cosim (ivlng) | every circuit simulation |
 | Icarus Verilog 13 | the controller inside ngspice, and its directed tests |
-| Yosys (read_slang) | synthesis check of the controller |
+| Yosys (read_slang) | synthesis check of the controller, and its netlist in kit cells for the power bench |
+| OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, sky130hd) | the controller's place and route and its timing at the slow and fast corners |
+| gnuplot | the datasheet's and the model's plots |
 | tclsh 8.6 with tcllib and tcltest | measurements and their tests |
 | SKY130 kit under `$PDK_ROOT` (sky130A) | devices and `sky130_fd_sc_hd` cells |
 | Magic 8.3, netgen 1.5, KLayout 0.30 | `make layout`: drawing, DRC, extraction and LVS of the slice, and its picture |
 
-`.ci/run` installs make, Tcl and tcllib from Debian and checks that the machine's own tools are there.
+`.ci/run` installs make, Tcl, tcllib and gnuplot from Debian and checks that the machine's own tools are there, OpenROAD and its flow scripts among them.
 
 ## Files
 
@@ -158,9 +188,12 @@ The whole-converter ramps are long: at 0.2 LSB a conversion a fast ramp takes 16
 |---|---|
 | `cells/` | one subcircuit a file: ladder, trk_driver, sampler, amp, latch (leaves), slice and adc_core (levels above) |
 | `rtl/` | controller and its d_cosim wrapper |
-| `benches/` | ngspice decks; `converter.spice`, `ramp.spice`, `tone.spice`, `kickback.spice` and `slice_bench.spice` (the slice benches' surroundings) are shared bodies, and `long.toml` runs the long benches without the CI time-outs |
-| `scripts/` | Tcl measurements (`ramp.tcl`, `tone.tcl`, `wake.tcl`, `margin.tcl`, `samples.tcl`, shared `codes.tcl`) and the drawn slice's capacitance report (`netcap.tcl`) |
+| `model/` | the real-number model (`citrine_front.sv`, `citrine_adc.sv`) and its ramp and tone testbench |
+| `logic/` | the controller's self-checking bench around the model, its reset test and the script that runs both |
+| `flow/` | the controller's OpenROAD flow: configuration, constraints, the step after the clock tree, the report session and its reader |
+| `benches/` | ngspice decks; `converter.spice`, `ramp.spice`, `tone.spice`, `kickback.spice` and `slice_bench.spice` (the slice benches' surroundings) are shared bodies, `converter_analog.spice` is the converter without its controller, `blocks_*.spice` are the model's block runs, and `long.toml` runs the long benches without the CI time-outs |
+| `scripts/` | Tcl measurements (`ramp.tcl`, `tone.tcl`, `wake.tcl`, `margin.tcl`, `samples.tcl`, shared `codes.tcl`), the drawn slice's capacitance report (`netcap.tcl`), the model's block runs and benches (`blocks.tcl`, `model.tcl`, `ramp_agreement.tcl`, `model_records.tcl` with `deck.tcl`, `params.tcl`, `model_runs.tcl`), the controller netlist converter (`ctrl_spice.tcl`), the sweep's chooser and the datasheet generator (`datasheet.tcl`, `records.tcl`) |
 | `tests/` | tcltest tests with their inputs in `tests/cases/`, controller tests in `tests/rtl/`, planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `layout/` | the Magic script for the slice, sampler and gate driver, their DRC and LVS script and the picture script |
-| `doc/` | design review table, design failures, crossing runs, the sweep's CSVs (written by `scripts/sweep.tcl`) and the slice's picture |
+| `doc/` | the datasheet and its plots (written by `make datasheet`), the model's description and records (written by `make model`), design review table, design failures, crossing runs, the sweep's CSVs (written by `scripts/sweep.tcl`) and the slice's picture |
