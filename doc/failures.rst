@@ -286,6 +286,15 @@ Kickback bench read past its end
    The last reading of the kickback bench fell 2 ns past the end of the transient, and the failed
    measure voided the run. The transient now runs one conversion longer.
 
+Model sampler interpolated toward a later step
+   The model kept VIN's history and read the value one tracking lag before the sampling instant by
+   interpolating between the stored events on either side. A real net holds its value between
+   events, so where a bench steps VIN just after that instant the interpolation mixed in the next
+   level, and with the parameters of ``tests/cases/logic_params.txt`` the logic bench saw 32
+   codes of the neighbouring conversion (``sim logic``). The sampler now takes the value in force
+   at that time. The model bench's SNDR and the fast ramp's agreement in the clean-clone CI are the
+   same as with the interpolating version to the printed digits.
+
 Controller
 ----------
 

@@ -390,7 +390,8 @@ foreach corner $corners {
     lappend rows $row
 }
 block [grid_table {corner "density at 100 MHz (nV/rtHz)" "amplifying (uV)" "stage 1 release (uV)" "sampling (uV)" "total (uV rms)"} $rows]
-para "These are estimates. ngspice has no periodic noise analysis and its devices are silent in" \
+para "These are estimates from the noise runs that make datasheet makes at each corner on the schematic" \
+        "(signoff sim signoff/citrine.toml noise --corner C), not from the sign-off run. ngspice has no periodic noise analysis and its devices are silent in" \
         "transient, so benches/noise.sp freezes one slice in three states of the conversion and runs" \
         ".noise in each, all referred to the input. The amplifying term takes the spot density over a" \
         "200 MHz noise bandwidth, about one slot of integration. The release term is the whole noise of" \

@@ -54,7 +54,7 @@ All figures below are from the schematic (transistors in ngspice, with junction 
 | flow_setup_slow, flow_hold_slow: worst slack at ss_n40C_1v60, 5 % derate | 0 ns | 0.064 ns, 0.517 ns | | | same run |
 | flow_setup_fast, flow_hold_fast: worst slack at ff_n40C_1v95, 5 % derate | 0 ns | 0.695 ns, 0.142 ns | | | same run |
 
-The figures above come from the clean-clone CI of the commit that holds VIN's last value in the model's sampler (`.ci/run`, empty HOME, 8 cores, nothing else on the machine), which ended SIGNOFF PASS for both configurations with all four planted faults caught. It took 43.7 minutes of wall time. The fast ramp bench took 12.5 to 13.2 CPU minutes on its transistor ramp and 2.4 on its block runs at each corner, each slow ramp 17.4 to 18.8, each wake run 6.6 to 7.0, each model bench about 2.5, the power run 17.3 and the flow 2 CPU minutes. In the fast ramps transition 1 reads 9.3 mV (tt) and 10.5 mV (ff_hot) above its ideal point (0.55 V), while transitions 2 to 15 lie within 0.9 mV of theirs and every transition at ss_cold within 1.1 mV. The ramp reaches transition 1 in its third conversion after the lead-in, but the lead-in is not the cause: a fast ramp at tt in 2.5 mV steps puts transition 1 between 0.5525 and 0.555 V (+2.5 to +5 mV) with a lead-in of 6 conversions and of 14 alike (`benches/ramp_fast_fine.sp` with its step and lead-in changed, run once at tt outside CI and not committed), so most of the 9.3 mV is the 10 mV step of CI's ramp, which a bound can only read as worse. 
+The figures above come from the clean-clone CI of the commit that holds VIN's last value in the model's sampler (`.ci/run`, empty HOME, 8 cores, nothing else on the machine), which ended SIGNOFF PASS for both configurations with all four planted faults caught. It took 43.7 minutes of wall time. The fast ramp bench took 12.5 to 13.2 CPU minutes on its transistor ramp and 2.4 on its block runs at each corner, each slow ramp 17.4 to 18.8, each wake run 6.6 to 7.0, each model bench about 2.5 and the power run 17.3 CPU minutes. The flow's CPU time was not read from that run; on its own (`sim flow`) it took 2.1 CPU minutes. In the fast ramps transition 1 reads 9.3 mV (tt) and 10.5 mV (ff_hot) above its ideal point (0.55 V), while transitions 2 to 15 lie within 0.9 mV of theirs and every transition at ss_cold within 1.1 mV. The ramp reaches transition 1 in its third conversion after the lead-in, but the lead-in is not the cause: a fast ramp at tt in 2.5 mV steps puts transition 1 between 0.5525 and 0.555 V (+2.5 to +5 mV) with a lead-in of 6 conversions and of 14 alike (`benches/ramp_fast_fine.sp` with its step and lead-in changed, run once at tt outside CI and not committed), so most of the 9.3 mV is the 10 mV step of CI's ramp, which a bound can only read as worse. 
 
 ### Near-Nyquist tone
 
