@@ -248,7 +248,9 @@ block [grid_table {pin direction use} {
     {"REFP, REFN" in "1.3 V and 0.5 V, 10 pF at each pin, source impedance 3.5 to 5.5 Ohm (the end segments are trimmed for 5 Ohm), 1.34 mA at tt"}
     {CLK in "400 MHz (fast) or 100 MHz (slow), four clocks a conversion"}
     {RST_N in "asynchronous reset of the controller, active low"}
-    {PD in "1 puts the converter in power-down at once, with or without CLK"}
+    {PD in "1 puts the converter in power-down at once, with or without CLK. CLK must be stopped while PD is\
+        high: with CLK running, the controller's flops draw current at every edge and the power-down\
+        current is far over the specification's 2 uA"}
     {FAST in "1 selects 100 MS/s and leg B, read at each release from power-down"}
     {"CODE[3:0]" out "one code a sample clock, three sample clocks after its sampling instant"}
     {VALID out "one-period strobe with each code, first at the seventh sample clock after PD falls"}
@@ -283,8 +285,8 @@ block [grid_table [list "worst bound (LSB)" {*}$corners] $rows]
 heading Wake
 block [figure_directive datasheet_wake.png "CODE at each sample clock after PD falls, DC inputs at three levels; dots mark the strobed codes (schematic, fast mode)."]
 para "CODE follows the conversions from the fourth sample clock after PD falls. VALID first rises at" \
-        "the seventh, because the taps start at REFP after power-down and the first codes read mid-scale" \
-        "taps high. The dashed line is the specification's eighth sample clock."
+        "the seventh, because the taps and the amplifiers are still settling from power-down, so the three" \
+        "codes before it can read any value. The dashed line is the specification's eighth sample clock."
 
 heading Power
 set rows [list \

@@ -126,9 +126,9 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 | REFP, REFN | in | 1.3 V and 0.5 V with 10 pF of decoupling at each pin. The source impedance must lie between 3.5 and 5.5 Ohm, because the string's end segments are trimmed for 5 Ohm and each Ohm off moves the end taps by about 1.3 mV. The string draws 1.34 mA at tt (1.20 mA at ss_cold, 1.51 mA at ff_hot). At each release from power-down REFN sinks the charge of the tap capacitors, about 26 pC (by hand) |
 | CLK | in | 400 MHz (fast) or 100 MHz (slow), four clocks a conversion |
 | RST_N | in | asynchronous reset of the controller, active low |
-| PD | in | 1 puts the converter in power-down at once, with or without CLK |
+| PD | in | 1 puts the converter in power-down at once, with or without CLK. CLK must be stopped while PD is high: with CLK running, the controller's flops draw current at every edge and the power-down current is far over the specification's 2 uA |
 | FAST | in | 1 selects 100 MS/s and leg B; read at each release from power-down |
-| CODE[3:0], VALID | out | one code a sample clock, three sample clocks after its sampling instant; VALID is a one-period strobe. After a release from power-down, CODE follows the conversions from the fourth sample clock (the 16th CLK rise after PD falls), and VALID first rises at the seventh (the 28th CLK rise) with the fourth conversion's code. The first three codes are not strobed, because the taps start at REFP after power-down and are still settling |
+| CODE[3:0], VALID | out | one code a sample clock, three sample clocks after its sampling instant; VALID is a one-period strobe. After a release from power-down, CODE follows the conversions from the fourth sample clock (the 16th CLK rise after PD falls), and VALID first rises at the seventh (the 28th CLK rise) with the fourth conversion's code. The first three codes are not strobed, because the taps and the amplifiers are still settling from power-down, and they can read any value |
 | VDD, VSS | | 1.7 to 1.9 V |
 
 The ramp measurement reads the input pin 0.2 ns and 0.4 ns ahead of each sampling instant and extrapolates to the instant, because the fifteen sampling gates kick the pin about 30 mV low for some 140 ps as TRKN falls.
